@@ -1,0 +1,112 @@
+Design review
+=============
+
+1. Result
+---------
+
+The architecture was reviewed twice before design work, from the specification and the plan alone. The table below keeps each finding with its fix and the run that covers it. A cover marked *not built yet* names a bench or block that comes with the whole converter or later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - critical
+     - Clock at level 1 puts the master's clock pair 0.97 V into forward V_CB at ss_cold, so the master cannot track.
+     - Clock at level 2, latch data at level 1 through an emitter follower.
+     - headroom max_vcb, latch bench
+   * - DR2
+     - critical
+     - Trim of 0.05 mA reaches only 20 mV against a largest offset near 33 mV, and offset binary gives an asymmetric range.
+     - Symmetric steering of all five bits, at least 45 mV at every corner, unit current tracking Gm.
+     - linearity trim_range_mv and inl_lsb over 30 samples
+   * - DR3
+     - major
+     - L2 collectors at VCC give V_CE of 1.97 V at ss_cold, above the model's 1.6 V.
+     - Per-channel collector rail one VBE below VCC, stage-1 and stage-2 clamps.
+     - headroom max_vce and max_vcb at every corner
+   * - DR4
+     - major
+     - 11 pF of sink gates on 0.6 mA take 50 to 110 ns to settle.
+     - Wake-up drive in soar_bias, off in power-down.
+     - startup settle_ns at every corner
+   * - DR5
+     - major
+     - The cal switch in series with each L2S base makes a pole near 11 GHz.
+     - Switch budgeted as its own pole, rest of the chain built to 11 GHz.
+     - frontend bw_ghz with the switches as transistors
+   * - DR6
+     - major
+     - Switching logic in power-down draws about 12 uA from VDD, unseen by d_cosim.
+     - clk_cal stopped at the pin by a static gate on raw pd, logic as standard cells in pdcurrent.
+     - pdcurrent, not built yet
+   * - DR7
+     - major
+     - A supply ramp with pd low leaves soar_cal's flops random, so valid can rise untrimmed.
+     - soar_por ORed with pd ahead of the reset synchroniser.
+     - startup supply-ramp case and Icarus reset test, not built yet
+   * - DR8
+     - major
+     - A late 2 GHz clock lets the SAR decide on stale latch states.
+     - clk_ok from an amplitude detector gates the SAR and valid.
+     - logic bench late and missing clock, not built yet
+   * - DR9
+     - major
+     - HBT area mismatch adds 0.8 to 2.1 ps of group-delay spread outside the budget.
+     - Budget line of 1.5 ps, degeneration for at most 5 % Gm droop, peak-fT density.
+     - frontend gd_spread_ps over 30 samples at every corner
+   * - DR10
+     - minor
+     - Run budgets add to 164 CPU-min before extraction and faults.
+     - CI budget carried in the plan, faults on short rows.
+     - CI time recorded at each landing
+   * - DR11
+     - major
+     - With pd low, a supply ramp releases soar_por near 2.6 V and calibration ends before VCC is up.
+     - Power-up count of 2^16 clk_cal cycles after soar_por, supply ramp bounded to 200 us.
+     - startup por_vcc_v and logic bench power-up cases, not built yet
+   * - DR12
+     - major
+     - dec and trim crossed in the top level pass every row, since no bench closes the loop under mismatch.
+     - Packing and polarity fixed, convert under a mismatch sample checks each channel's residual.
+     - convert under mismatch, not built yet
+   * - DR13
+     - major
+     - Leaking trim flops and floating c2c outputs in power-down are not counted.
+     - soar_c2c holds its output at vss in power-down, whole soar_cal in pdcurrent.
+     - latch bench c2c_pd_v; pdcurrent, not built yet
+   * - DR14
+     - major
+     - An undefined dp/dn load lets a terminated line cut the swing to about 50 mV.
+     - Unterminated line of at most 150 fF with at least 250 mV per line.
+     - latch out_swing_mv; convert with 150 fF, not built yet
+   * - DR15
+     - major
+     - A count gated by pd cannot run while pd is held, so valid comes 262 us late.
+     - Count from clk_cal ahead of the pd gate, reset by soar_por alone.
+     - logic bench power-up cases, not built yet
+   * - DR16
+     - major
+     - A cross-coupled pair driven through followers puts 2 VBE across the off device.
+     - Cross-coupled pairs driven from their own collectors with at most 0.3 V swing.
+     - headroom max_vce over the latch
+   * - DR17
+     - major
+     - A held clock gives a DC amplitude detector full output, so clk_ok rises on a dead clock.
+     - AC-coupled detector input, SAR restarts if clk_ok falls.
+     - startup held-clock case and logic bench, not built yet
+   * - DR18
+     - minor
+     - The SAR residual is one-sided and the budget ignored the end-point frame.
+     - Half-step branch in cal mode, range +/-50 mV at typical with 0.125 mA.
+     - linearity inl_lsb and trim_range_mv
+   * - DR19
+     - minor
+     - 0.5 mA into 500 ohm is exactly the 250 mV limit before rppd spread.
+     - 600 ohm loads for 300 mV.
+     - latch out_swing_mv at every corner

@@ -1,0 +1,4 @@
+Design failures
+===============
+
+Each entry gives the failure as it was met, its cause and the fix.

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# measure.tcl    SOAR measurements on simulator output
+# ---------------------------------------------------------------------------
+
+namespace eval measure {
+    variable lsb_mv 50.0
+}
+
+proc measure::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what: '$value' is not a number"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
+# End-point line
+# ---------------------------------------------------------------------------
+
+# Transitions are differential input levels in mV, channel 1 first. Ideal
+# transition k lies at (k - 4) LSB. The line runs through transitions 1 and 7.
+proc measure::endpoint {levels} {
+    variable lsb_mv
+    if {[llength $levels] != 7} {
+        error "endpoint: 7 transitions expected, got [llength $levels]"
+    }
+    foreach level $levels { measure::number $level endpoint }
+
+    set first [lindex $levels 0]
+    set last  [lindex $levels 6]
+    set step  [expr {($last - $first) / 6.0}]
+    set worst 0.0
+    for {set k 0} {$k < 7} {incr k} {
+        set error [expr {abs([lindex $levels $k] - ($first + $k * $step)) / $lsb_mv}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [dict create \
+        inl_lsb        $worst \
+        offset_lsb     [expr {($first + $last) / 2.0 / $lsb_mv}] \
+        gain_error_pct [expr {100.0 * ($step / $lsb_mv - 1.0)}]]
+}
+
+# largest distance of a transition from its ideal level, in mV
+proc measure::worst_offset {levels} {
+    variable lsb_mv
+    if {[llength $levels] != 7} {
+        error "worst_offset: 7 transitions expected, got [llength $levels]"
+    }
+    set worst 0.0
+    for {set k 0} {$k < 7} {incr k} {
+        set level [measure::number [lindex $levels $k] worst_offset]
+        set error [expr {abs($level - ($k - 3) * $lsb_mv)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------------------
+# Simulator output
+# ---------------------------------------------------------------------------
+
+# "name = value" lines, repeated names kept in order
+proc measure::figures {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# Junction voltages of every HBT from ngspice's "show q : vbe vbc" tables.
+# V_CE is vbe - vbc, and a forward V_CB is a positive vbc.
+proc measure::hbt_limits {text} {
+    set names {}
+    set tables 0
+    set max_vce -1e9
+    set max_vcb -1e9
+    set vbe {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            device {
+                set names [lrange $words 1 end]
+                set vbe {}
+                incr tables
+            }
+            vbe {
+                set vbe [lrange $words 1 end]
+                if {[llength $vbe] != [llength $names]} {
+                    error "hbt_limits: vbe row has [llength $vbe] values for [llength $names] devices"
+                }
+            }
+            vbc {
+                set vbc [lrange $words 1 end]
+                if {[llength $vbc] != [llength $names] || [llength $vbe] != [llength $names]} {
+                    error "hbt_limits: vbc row does not match its table"
+                }
+                foreach name $names be $vbe bc $vbc {
+                    measure::number $be "hbt_limits $name vbe"
+                    measure::number $bc "hbt_limits $name vbc"
+                    if {$be - $bc > $max_vce} { set max_vce [expr {$be - $bc}]; set vce_at $name }
+                    if {$bc > $max_vcb} { set max_vcb $bc; set vcb_at $name }
+                }
+                set vbe {}
+            }
+        }
+    }
+    if {$tables == 0 || ![info exists vce_at]} {
+        error "hbt_limits: no HBT table found"
+    }
+    return [dict create max_vce $max_vce max_vcb $max_vcb vce_at $vce_at vcb_at $vcb_at tables $tables]
+}

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_measure.tcl    tests of the SOAR measurements
+# ---------------------------------------------------------------------------
+
+source [file join $harness::root scripts measure.tcl]
+
+# end-point line, ideal levels
+set ideal {-150 -100 -50 0 50 100 150}
+harness::near endpoint_ideal_inl    {dict get [measure::endpoint $ideal] inl_lsb} 0.0 1e-9
+harness::near endpoint_ideal_offset {dict get [measure::endpoint $ideal] offset_lsb} 0.0 1e-9
+harness::near endpoint_ideal_gain   {dict get [measure::endpoint $ideal] gain_error_pct} 0.0 1e-9
+
+# middle transition 5 mV high, a line through the ends
+harness::near endpoint_middle_high {dict get [measure::endpoint {-150 -100 -50 5 50 100 150}] inl_lsb} 0.1 1e-9
+harness::near endpoint_middle_low  {dict get [measure::endpoint {-150 -100 -50 -5 50 100 150}] inl_lsb} 0.1 1e-9
+
+# worst of two unequal errors, in both orders
+harness::near endpoint_worst_first {dict get [measure::endpoint {-150 -88 -50 0 50 96 150}] inl_lsb} 0.24 1e-9
+harness::near endpoint_worst_last  {dict get [measure::endpoint {-150 -96 -50 0 50 112 150}] inl_lsb} 0.24 1e-9
+
+# offset and gain, with signs
+harness::near endpoint_offset_up   {dict get [measure::endpoint {-140 -90 -40 10 60 110 160}] offset_lsb} 0.2 1e-9
+harness::near endpoint_offset_down {dict get [measure::endpoint {-160 -110 -60 -10 40 90 140}] offset_lsb} -0.2 1e-9
+harness::near endpoint_gain_high   {dict get [measure::endpoint {-165 -110 -55 0 55 110 165}] gain_error_pct} 10.0 1e-9
+harness::near endpoint_gain_low    {dict get [measure::endpoint {-135 -90 -45 0 45 90 135}] gain_error_pct} -10.0 1e-9
+
+# a line through the ends removes offset and gain
+harness::near endpoint_line_removes {dict get [measure::endpoint {-155 -100 -45 10 65 120 175}] inl_lsb} 0.0 1e-9
+
+# worst offset from ideal levels
+harness::near offset_worst_first {measure::worst_offset {-170 -100 -50 0 50 100 160}} 20.0 1e-9
+harness::near offset_worst_last  {measure::worst_offset {-160 -100 -50 0 50 100 180}} 30.0 1e-9
+
+# missing and garbled levels
+harness::fails endpoint_six     {measure::endpoint {-150 -100 -50 0 50 100}}
+harness::fails endpoint_garbled {measure::endpoint {-150 -100 -50 x 50 100 150}}
+harness::fails offset_garbled   {measure::worst_offset {-150 -100 -50 0 50 100 nan}}
+
+# figures
+harness::check figures_repeat {dict get [measure::figures "a = 1\nb = 2\nA = 3\n"] a} {1 3}
+
+# HBT limits from show tables
+set show {
+ VBIC: Vertical Bipolar Inter-Company Model
+     device        q.xq2.qnpn13g2        q.xq1.qnpn13g2
+      model   xq2:npn13g2_nx_vbic   xq1:npn13g2_nx_vbic
+        vbe              0.825396               0.83141
+        vbc              -0.604960              -0.27984
+     device        q.xq3.qnpn13g2
+        vbe              0.80
+        vbc              0.12
+}
+harness::near hbt_vce       {dict get [measure::hbt_limits $show] max_vce} 1.430356 1e-6
+harness::check hbt_vce_at   {dict get [measure::hbt_limits $show] vce_at} q.xq2.qnpn13g2
+harness::near hbt_vcb       {dict get [measure::hbt_limits $show] max_vcb} 0.12 1e-9
+harness::check hbt_vcb_at   {dict get [measure::hbt_limits $show] vcb_at} q.xq3.qnpn13g2
+
+# worst in the other order
+set swapped {
+     device        q.xq2.qnpn13g2        q.xq1.qnpn13g2
+        vbe              0.83141               0.825396
+        vbc              -0.27984              -0.604960
+}
+harness::check hbt_vce_swapped {dict get [measure::hbt_limits $swapped] vce_at} q.xq1.qnpn13g2
+
+harness::fails hbt_empty   {measure::hbt_limits "no tables here"}
+harness::fails hbt_garbled {measure::hbt_limits [string map {0.12 abc} $show]}
+harness::fails hbt_short   {measure::hbt_limits [string map {"-0.27984" ""} $show]}
