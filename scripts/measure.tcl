@@ -112,3 +112,33 @@ proc measure::hbt_limits {text} {
     }
     return [dict create max_vce $max_vce max_vcb $max_vcb vce_at $vce_at vcb_at $vcb_at tables $tables]
 }
+
+# ---------------------------------------------------------------------------
+# Channels of the front end
+# ---------------------------------------------------------------------------
+
+# From figures bw_ghz_K and gd_ps_K of channels 1 to 7, each printed once:
+# the least bandwidth and the spread of group delay.
+proc measure::channels {figures} {
+    set least {}
+    set delays {}
+    for {set k 1} {$k <= 7} {incr k} {
+        foreach name [list bw_ghz_$k gd_ps_$k] {
+            if {![dict exists $figures $name]} {
+                error "channels: $name is missing"
+            }
+            if {[llength [dict get $figures $name]] != 1} {
+                error "channels: $name is printed more than once"
+            }
+        }
+        set bw [measure::number [dict get $figures bw_ghz_$k] bw_ghz_$k]
+        lappend delays [measure::number [dict get $figures gd_ps_$k] gd_ps_$k]
+        if {$least eq "" || $bw < $least} {
+            set least $bw
+            set at $k
+        }
+    }
+    set sorted [lsort -real $delays]
+    return [dict create bw_ghz $least bw_channel $at \
+        gd_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
+}

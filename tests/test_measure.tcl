@@ -66,3 +66,23 @@ harness::check hbt_vce_swapped {dict get [measure::hbt_limits $swapped] vce_at} 
 harness::fails hbt_empty   {measure::hbt_limits "no tables here"}
 harness::fails hbt_garbled {measure::hbt_limits [string map {0.12 abc} $show]}
 harness::fails hbt_short   {measure::hbt_limits [string map {"-0.27984" ""} $show]}
+
+# front-end channels
+proc channel_text {bw gd} {
+    set text ""
+    for {set k 1} {$k <= 7} {incr k} {
+        append text "bw_ghz_$k = [lindex $bw [expr {$k - 1}]]\ngd_ps_$k = [lindex $gd [expr {$k - 1}]]\n"
+    }
+    return $text
+}
+set bw {9.1 8.7 9.0 9.2 9.0 8.9 9.3}
+set gd {21.0 22.5 20.0 19.5 20.5 23.0 21.5}
+harness::near channels_bw       {dict get [measure::channels [measure::figures [channel_text $bw $gd]]] bw_ghz} 8.7 1e-9
+harness::check channels_bw_at   {dict get [measure::channels [measure::figures [channel_text $bw $gd]]] bw_channel} 2
+harness::near channels_spread   {dict get [measure::channels [measure::figures [channel_text $bw $gd]]] gd_spread_ps} 3.5 1e-9
+harness::check channels_bw_rev  {dict get [measure::channels [measure::figures [channel_text [lreverse $bw] $gd]]] bw_channel} 6
+harness::near channels_spread_rev {dict get [measure::channels [measure::figures [channel_text $bw [lreverse $gd]]]] gd_spread_ps} 3.5 1e-9
+harness::near channels_spread_neg {dict get [measure::channels [measure::figures [channel_text $bw {-1 0 0 0 0 0 2}]]] gd_spread_ps} 3.0 1e-9
+harness::fails channels_missing {measure::channels [measure::figures [string map {"gd_ps_5 = 20.5" ""} [channel_text $bw $gd]]]}
+harness::fails channels_garbled {measure::channels [measure::figures [string map {"gd_ps_5 = 20.5" "gd_ps_5 = fast"} [channel_text $bw $gd]]]}
+harness::fails channels_twice   {measure::channels [measure::figures "[channel_text $bw $gd]bw_ghz_3 = 1\n"]}

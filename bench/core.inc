@@ -1,0 +1,37 @@
+* ---------------------------------------------------------------------------
+* core.inc    supplies, bias, input, ladder and clock for benches
+* ---------------------------------------------------------------------------
+* The deck drives ip and in (each side of the input, through 50 ohm).
+
+* supplies
+Vcc    vcc 0 {vdd}
+Vdd    vdd 0 {vdig}
+Vss    vss 0 0
+
+* power-down and calibration controls, each through 1 kohm
+Vpd    pd_s   0 0
+Rpd    pd_s   pd 1k
+Vpdb   pdb_s  0 {vdd}
+Rpdb   pdb_s  pdb 1k
+Vpdl   pdl_s  0 0
+Rpdl   pdl_s  pdl 1k
+Vcal   cal_s  0 0
+Rcal   cal_s  cal 1k
+Vcalb  calb_s 0 {vdd}
+Rcalb  calb_s calb 1k
+Vcald  cald_s 0 0
+Rcald  cald_s cald 1k
+
+* bias, input and ladder
+Xbias  pd pdb nbias vcc vss soar_bias
+Rsp    ip vinp 50
+Rsn    in vinn 50
+Xl1    vinp vinn vcm l1p l1n vcc vss nbias soar_l1
+Xlad   vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 vcc vss nbias soar_ladder
+
+* latch clock held at level 2, VCC - 2 VBE from a diode stack
+XQk1   vcc vcc k1 vss npn13G2 Nx=1
+XQk2   k1 k1 clkc vss npn13G2 Nx=1
+XMk    clkc nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24u ad=24u ps=96u pd=96u
+Vclkp  clkp clkc dc 0.075
+Vclkn  clkn clkc dc -0.075

@@ -1,0 +1,15 @@
+# ---------------------------------------------------------------------------
+# hbt_limits.tcl    worst HBT junction voltages from a bench log
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set path [file join $env(SIGNOFF_DIR) run.log]
+set channel [open $path]
+set text [read $channel]
+close $channel
+
+set limits [measure::hbt_limits $text]
+puts [format "max_vce = %.4f" [dict get $limits max_vce]]
+puts [format "max_vcb = %.4f" [dict get $limits max_vcb]]
+puts "worst V_CE in [dict get $limits vce_at], worst V_CB in [dict get $limits vcb_at], [dict get $limits tables] tables"

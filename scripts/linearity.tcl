@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# linearity.tcl    power-up trim and static transition search
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval linearity {
+    variable channels 7
+    variable bits     {4 3 2 1 0}
+    # input sweep of one side, 1 mV differential at the source, 0.5 mV at the pins
+    variable sweep    {-0.125 0.125 0.0005}
+}
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+proc linearity::set_code {code vdig} {
+    variable bits
+    variable channels
+    set lines {}
+    for {set k 1} {$k <= $channels} {incr k} {
+        foreach bit $bits {
+            set level [expr {($code >> $bit) & 1 ? $vdig : 0}]
+            lappend lines "alter vt${k}_$bit dc = $level"
+        }
+    }
+    return $lines
+}
+
+proc linearity::sweep {tag} {
+    variable channels
+    variable sweep
+    set lines [list "dc vip [join $sweep { }]" "let vpins = v(vinp) - v(vinn)"]
+    for {set k 1} {$k <= $channels} {incr k} {
+        lappend lines "let d$k = v(op$k) - v(on$k)"
+        lappend lines "meas dc lin_${tag}_$k find vpins when d$k=0 cross=1"
+    }
+    return $lines
+}
+
+# The SAR runs in cal mode on all channels at once. A bit is kept while the
+# channel's decision (op above on) still says that its threshold is low.
+proc linearity::deck {includes vcc vdig} {
+    variable bits
+    variable channels
+    set lines [list "SOAR linearity: power-up trim, then static transition search"]
+    foreach path $includes { lappend lines ".include $path" }
+    lappend lines \
+        "Vcm cm 0 [expr {$vcc - 0.1}]" \
+        "Vip ip cm dc 0" \
+        "Ein in cm cm ip 1" \
+        ".control" \
+        "alter vcal dc = $vcc" "alter vcalb dc = 0" "alter vcald dc = $vdig"
+    lappend lines {*}[linearity::set_code 0 $vdig]
+    foreach bit $bits {
+        for {set k 1} {$k <= $channels} {incr k} {
+            lappend lines "alter vt${k}_$bit dc = $vdig"
+        }
+        lappend lines "op"
+        for {set k 1} {$k <= $channels} {incr k} {
+            lappend lines "let sar_${k}_$bit = v(op$k) - v(on$k)" "print sar_${k}_$bit" \
+                "if sar_${k}_$bit lt 0" "alter vt${k}_$bit dc = 0" "end"
+        }
+    }
+    lappend lines "alter vcal dc = 0" "alter vcalb dc = $vcc" "alter vcald dc = 0"
+    lappend lines {*}[linearity::sweep trim]
+    foreach code {16 15 0 31} {
+        lappend lines {*}[linearity::set_code $code $vdig]
+        lappend lines {*}[linearity::sweep c$code]
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+proc linearity::value {figures name} {
+    if {![dict exists $figures $name]} {
+        error "linearity: $name is missing"
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} {
+        error "linearity: $name is printed [llength $values] times"
+    }
+    return [measure::number [lindex $values 0] $name]
+}
+
+# trim codes from the SAR's printed decisions
+proc linearity::codes {figures} {
+    variable bits
+    variable channels
+    set codes {}
+    for {set k 1} {$k <= $channels} {incr k} {
+        set code 0
+        foreach bit $bits {
+            if {[linearity::value $figures sar_${k}_$bit] >= 0} {
+                incr code [expr {1 << $bit}]
+            }
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# transitions of one sweep in mV, channel 1 first
+proc linearity::levels {figures tag} {
+    variable channels
+    set levels {}
+    for {set k 1} {$k <= $channels} {incr k} {
+        lappend levels [expr {1000.0 * [linearity::value $figures lin_${tag}_$k]}]
+    }
+    return $levels
+}
+
+proc linearity::summarise {figures} {
+    variable channels
+    set trimmed [linearity::levels $figures trim]
+    set result [measure::endpoint $trimmed]
+    dict set result codes [linearity::codes $figures]
+
+    # untrimmed threshold halfway between codes 15 and 16
+    set middle {}
+    foreach low [linearity::levels $figures c15] high [linearity::levels $figures c16] {
+        lappend middle [expr {($low + $high) / 2.0}]
+    }
+    dict set result offset_pretrim_mv [measure::worst_offset $middle]
+
+    # least reach either way from the middle
+    set reach {}
+    foreach bottom [linearity::levels $figures c0] top [linearity::levels $figures c31] centre $middle {
+        lappend reach [expr {min($top - $centre, $centre - $bottom)}]
+    }
+    dict set result trim_range_mv [tcl::mathfunc::min {*}$reach]
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Command bench
+# ---------------------------------------------------------------------------
+
+proc linearity::main {} {
+    global env
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set folder $env(SIGNOFF_DIR)
+    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        [file join $root bench core.inc] [file join $root bench bank.inc]]
+    set deck [file join $folder linearity.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel [linearity::deck $includes $env(SIGNOFF_VDD) $env(SIGNOFF_VDIG)]
+    close $channel
+
+    if {[catch {exec ngspice -b $deck 2>@1} text]} {
+        set channel [open [file join $folder linearity.log] w]
+        puts $channel $text
+        close $channel
+        error "linearity: ngspice failed, see linearity.log"
+    }
+    set channel [open [file join $folder linearity.log] w]
+    puts $channel $text
+    close $channel
+
+    set result [linearity::summarise [measure::figures $text]]
+    foreach name {inl_lsb offset_pretrim_mv offset_lsb gain_error_pct trim_range_mv} {
+        puts [format "%s = %.4f" $name [dict get $result $name]]
+    }
+    puts "trim codes [dict get $result codes]"
+}
+
+if {[info exists env(SIGNOFF_DIR)] && [file tail [info script]] eq [file tail $argv0]} {
+    linearity::main
+}
