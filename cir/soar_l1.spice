@@ -9,14 +9,14 @@ XRtn vinn vcm vss rppd w=4u l=0.72u
 
 * vcm generator, 100 mV below vcc
 XRcm vcc vcm vss rppd w=1u l=1.85u        $ 500 ohm x 0.2 mA
-XMcm vcm nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=4 as=12u ad=12u ps=48u pd=48u  $ 4 units, 0.2 mA
+XMcm vcm nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=12p ps=48u pd=48u  $ 4 units, 0.2 mA
 XCcm vcc vcm cap_cmim w=20u l=20u         $ 0.6 pF holds vcm at RF
 
 * shared first-level followers
 XQp vcc vinp l1p vss npn13G2 Nx=2         $ 1.6 mA, near peak fT of Nx=2
 XQn vcc vinn l1n vss npn13G2 Nx=2
-XMp l1p nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96u ad=96u ps=384u pd=384u  $ 32 units, 1.6 mA
-XMn l1n nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96u ad=96u ps=384u pd=384u
+XMp l1p nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u  $ 32 units, 1.6 mA
+XMn l1n nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u
 
 * wire load to seven channels
 Cwp l1p vss 60f                           $ estimated wire load
