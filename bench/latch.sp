@@ -30,8 +30,9 @@ Rckn  ckn   clkn  50
 * ---------------------------------------------------------------------------
 * sp, sn, tp and tn sit at VCC - 0.1 - 2 VBE, from two diode-connected
 * npn13G2 at 0.4 mA and a 0.1 V source, each side through 50 ohm. The
-* signal is half a trim step, 1.6 mV, and changes 50 ps after each
-* sampling edge.
+* signal is half a trim step, 1.6 mV, and changes 50 ps after a sampling
+* edge. It flips after runs of three, two and one cycles, then holds each
+* sign for 20 cycles for the static converter levels.
 .param half = 0.8m
 XQi1  vcc   vcc   in1    0 npn13G2 Nx=1
 XQi2  in1   in1   in2    0 npn13G2 Nx=1
@@ -56,6 +57,7 @@ Rtn   icm   tn    50
 * ---------------------------------------------------------------------------
 * Device under test and loads
 * ---------------------------------------------------------------------------
+* c1p and c1n carry no trim DAC here
 Xpre   sp sn tp tn c1p c1n inp inn vcc 0 nbias soar_preamp
 Xlatch inp inn clkp clkn outp outn qp qn vcc 0 nbias soar_latch
 Coutp outp 0 150f
@@ -67,14 +69,15 @@ Xc2c  qp qn pd dec vdd vcc 0 nbias soar_c2c
 Xinv  decb dec vdd 0 sg13g2_inv_1
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.save v(outp) v(outn) v(dec) v(inp) v(inn)
+.save v(outp) v(outn) v(dec)
 
 * ---------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------
 * Edge k samples the data applied after edge k-1 and opens the slave. Its
-* decision is read 480 ps later. A wrong decision or one that never reaches
-* half its final value sets resolve_ps to 1e6, so the row fails.
+* decision is read 480 ps later, and resolve_ps is the time from the edge to
+* outp - outn reaching half that value. A wrong decision, or one that never
+* gets there, prints resolve_ps = 1e6 so the row fails.
 .control
 tran 10p 34.5n
 linearize v(outp) v(outn) v(dec)
@@ -105,7 +108,10 @@ while k < 64
   else
     let before = sign * diff[first - 1]
     let after = sign * diff[first]
-    let cross = (first - 1 + (0.5 * final - before) / (after - before)) * step
+    let cross = edge
+    if before lt 0.5 * final
+      let cross = (first - 1 + (0.5 * final - before) / (after - before)) * step
+    end
     if cross lt edge
       let cross = edge
     end

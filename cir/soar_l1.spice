@@ -15,8 +15,10 @@ XCcm vcc vcm cap_cmim w=20u l=20u         $ 0.6 pF holds vcm at RF
 * shared first-level followers
 XQp vcc vinp l1p vss npn13G2 Nx=2         $ 1.6 mA, near peak fT of Nx=2
 XQn vcc vinn l1n vss npn13G2 Nx=2
-XMp l1p nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u  $ 32 units, 1.6 mA
-XMn l1n nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u
+XRip l1p l1ps vss rppd w=2u l=1.9u           $ 300 ohm hides the sink's drain capacitance
+XMp l1ps nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u  $ 32 units, 1.6 mA
+XRin l1n l1ns vss rppd w=2u l=1.9u
+XMn l1ns nbias vss vss sg13_hv_nmos w=320u l=0.5u ng=32 as=96p ad=96p ps=384u pd=384u
 
 * wire load to seven channels
 Cwp l1p vss 60f                           $ estimated wire load

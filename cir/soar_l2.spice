@@ -7,8 +7,8 @@
 XQd vcc vcc rail vss npn13G2 Nx=2         $ 1.6 mA of four followers
 
 * cal switches into the signal follower bases, taps on while cal is high
-XSpn l1p cal bsp vcc sg13_hv_pmos w=24u l=0.45u ng=4 as=7.2p ad=7.2p ps=33u pd=33u  $ about 100 ohm, normal path
-XSnn l1n cal bsn vcc sg13_hv_pmos w=24u l=0.45u ng=4 as=7.2p ad=7.2p ps=33u pd=33u
+XSpn l1p cal bsp vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u  $ small: seven of them load the L1 emitter
+XSnn l1n cal bsn vcc sg13_hv_pmos w=8u l=0.45u ng=2 as=2.4p ad=2.4p ps=12u pd=12u
 XSpc tapp calb bsp vcc sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u     $ static in cal, kept small
 XSnc tapn calb bsn vcc sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 

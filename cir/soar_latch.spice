@@ -1,66 +1,66 @@
 * ---------------------------------------------------------------------------
 * soar_latch.spice    ECL master-slave latch and CML line driver
 * ---------------------------------------------------------------------------
-* The master tracks while clkp is high and samples on the falling edge of
-* clkp. The slave is transparent while clkp is low.
 .subckt soar_latch inp inn clkp clkn outp outn qp qn vcc vss nbias
 
-* master rail, 0.7 V below vcc
-* The rail keeps V_CE of the data pair under 1.5 V with its bases at level 1
-* and sets the common mode of the slave data inputs.
-XRrm vcc mrail vss rppd w=1u l=6.5u          $ 1.75 kohm x 0.4 mA
+* master rail
+* The rail sits 0.7 V below vcc, so the data pair keeps V_CE under 1.5 V
+* with its bases at level 1.
+XRrm  vcc   mrail vss rppd w=1u l=6.5u        $ 1.75 kohm x 0.4 mA
 
 * master loads and data pair
-XRmp mrail mp vss rppd w=1u l=1.68u          $ 500 ohm, 0.2 V swing sets V_CB of the hold pair
-XRmn mrail mn vss rppd w=1u l=1.68u
-XQmdp mn inp mdata vss npn13G2 Nx=1
-XQmdn mp inn mdata vss npn13G2 Nx=1
+XRmp  mrail mp    vss rppd w=1u l=1.68u       $ 500 ohm, 0.2 V swing, V_CB of the hold pair
+XRmn  mrail mn    vss rppd w=1u l=1.68u
+XQmdp mn    inp   mdata vss npn13G2 Nx=1
+XQmdn mp    inn   mdata vss npn13G2 Nx=1
 
-* master hold pair, driven from its own collectors
-XQmhp mn mp mhold vss npn13G2 Nx=1
-XQmhn mp mn mhold vss npn13G2 Nx=1
+* master hold pair
+XQmhp mn    mp    mhold vss npn13G2 Nx=1
+XQmhn mp    mn    mhold vss npn13G2 Nx=1
 
 * master clock shift
-* The preamplifier output sits as low as VCC - VBE - 0.45 V near balance,
-* which would put about 0.43 V of forward V_CB on the track device at level 2.
-* Its clock pair is therefore moved 0.2 V down, with a bypass capacitor to
-* keep the edges.
-XRkt clkp mclkp vss rppd w=0.5u l=7.7u        $ 4 kohm x 50 uA, 0.2 V
-XRkh clkn mclkn vss rppd w=0.5u l=7.7u
-XCkt clkp mclkp cap_cmim w=12u l=12u         $ 0.2 pF, about 85 % of the edge passes at once
-XCkh clkn mclkn cap_cmim w=12u l=12u
-XMkt mclkp nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=16u pd=16u   $ 1 unit
-XMkh mclkn nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=16u pd=16u
+* The preamplifier output sits near VCC - VBE - 0.33 V at balance, which
+* would give the track device 0.43 V of forward V_CB with its base at level 2.
+* The master clock pair is therefore moved 0.2 V down, and a capacitor
+* across each shift resistor carries the edges.
+XRkp  clkp  mclkp vss rppd w=0.5u l=7.7u      $ 4 kohm x 50 uA
+XRkn  clkn  mclkn vss rppd w=0.5u l=7.7u
+XCkp  clkp  mclkp cap_cmim w=12u l=12u        $ 0.22 pF, 94 % of the swing passes
+XCkn  clkn  mclkn cap_cmim w=12u l=12u
+XMkp  mclkp nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=16u pd=16u   $ 1 unit
+XMkn  mclkn nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=16u pd=16u
 
 * master clock pair and tail
+* The master tracks while clkp is high and samples on its falling edge.
 XQmct mdata mclkp mtail vss npn13G2 Nx=1
 XQmch mhold mclkn mtail vss npn13G2 Nx=1
-XMmt mtail nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u  $ 8 units, 0.4 mA
+XMmt  mtail nbias vss   vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u     $ 8 units, 0.4 mA
 
-* slave rail, 0.45 V below vcc
-* The drop is kept well below VBE because the line driver bases sit on the
-* slave collectors, and the off driver device sees VBE plus this drop.
-XRrs vcc srail vss rppd w=1u l=4.1u          $ 1.12 kohm x 0.4 mA
+* slave rail
+* The rail sits 0.45 V below vcc. The line driver bases sit on the slave
+* collectors, so its off device sees VBE plus this drop.
+XRrs  vcc   srail vss rppd w=1u l=4.1u        $ 1.12 kohm x 0.4 mA
 
 * slave loads and data pair
-XRsp srail qp vss rppd w=1u l=1.68u          $ 500 ohm, 0.2 V swing
-XRsn srail qn vss rppd w=1u l=1.68u
-XQsdp qn mp sdata vss npn13G2 Nx=1
-XQsdn qp mn sdata vss npn13G2 Nx=1
+XRsp  srail qp    vss rppd w=1u l=1.68u       $ 500 ohm, 0.2 V swing
+XRsn  srail qn    vss rppd w=1u l=1.68u
+XQsdp qn    mp    sdata vss npn13G2 Nx=1
+XQsdn qp    mn    sdata vss npn13G2 Nx=1
 
 * slave hold pair
-XQshp qn qp shold vss npn13G2 Nx=1
-XQshn qp qn shold vss npn13G2 Nx=1
+XQshp qn    qp    shold vss npn13G2 Nx=1
+XQshn qp    qn    shold vss npn13G2 Nx=1
 
 * slave clock pair and tail
-XQsct sdata clkn stail vss npn13G2 Nx=1
-XQsch shold clkp stail vss npn13G2 Nx=1
-XMst stail nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u  $ 8 units, 0.4 mA
+* The slave is transparent while clkp is low.
+XQsct sdata clkn  stail vss npn13G2 Nx=1
+XQsch shold clkp  stail vss npn13G2 Nx=1
+XMst  stail nbias vss   vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u     $ 8 units, 0.4 mA
 
 * line driver
-XRop vcc outp vss rppd w=1u l=2.05u          $ 600 ohm, 0.3 V into 150 fF
-XRon vcc outn vss rppd w=1u l=2.05u
-XQop outn qp dtail vss npn13G2 Nx=1
-XQon outp qn dtail vss npn13G2 Nx=1
-XMdt dtail nbias vss vss sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=120u pd=120u  $ 10 units, 0.5 mA
+XRop  vcc   outp  vss rppd w=1u l=2.05u       $ 600 ohm, 0.3 V into 150 fF
+XRon  vcc   outn  vss rppd w=1u l=2.05u
+XQop  outn  qp    dtail vss npn13G2 Nx=1
+XQon  outp  qn    dtail vss npn13G2 Nx=1
+XMdt  dtail nbias vss   vss sg13_hv_nmos w=100u l=0.5u ng=10 as=30p ad=30p ps=120u pd=120u $ 10 units, 0.5 mA
 .ends soar_latch
