@@ -7,8 +7,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval linearity {
     variable channels 7
     variable bits     {4 3 2 1 0}
-    # input sweep of one side, 1 mV differential at the source, 0.5 mV at the pins
-    variable sweep    {-0.125 0.125 0.0005}
+    # input sweep of one side of the source, which the termination halves:
+    # +/-250 mV differential at the pins in steps of 1 mV
+    variable sweep    {-0.25 0.25 0.001}
 }
 
 # ---------------------------------------------------------------------------

@@ -142,3 +142,40 @@ proc measure::channels {figures} {
     return [dict create bw_ghz $least bw_channel $at \
         gd_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
 }
+
+# ---------------------------------------------------------------------------
+# Sink droop
+# ---------------------------------------------------------------------------
+
+# From figures ids_P_K_DEVICE, with P = 1 at the low end of the input range,
+# 2 at mid-scale and 3 at the high end: the largest fall of a sink current
+# from mid-scale, in percent.
+proc measure::droop {figures} {
+    set worst {}
+    foreach name [lsort [dict keys $figures]] {
+        if {![regexp {^ids_2_(.+)$} $name -> sink]} continue
+        set values {}
+        foreach point {1 2 3} {
+            set key ids_${point}_$sink
+            if {![dict exists $figures $key] || [llength [dict get $figures $key]] != 1} {
+                error "droop: $key is missing or printed more than once"
+            }
+            lappend values [measure::number [dict get $figures $key] $key]
+        }
+        lassign $values low middle high
+        if {$middle <= 0} {
+            error "droop: sink $sink carries no current at mid-scale"
+        }
+        foreach end [list $low $high] {
+            set fall [expr {100.0 * ($middle - $end) / $middle}]
+            if {$worst eq "" || $fall > $worst} {
+                set worst $fall
+                set at $sink
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "droop: no sink currents found"
+    }
+    return [dict create droop_pct $worst at $at]
+}

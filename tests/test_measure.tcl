@@ -86,3 +86,15 @@ harness::near channels_spread_neg {dict get [measure::channels [measure::figures
 harness::fails channels_missing {measure::channels [measure::figures [string map {"gd_ps_5 = 20.5" ""} [channel_text $bw $gd]]]}
 harness::fails channels_garbled {measure::channels [measure::figures [string map {"gd_ps_5 = 20.5" "gd_ps_5 = fast"} [channel_text $bw $gd]]]}
 harness::fails channels_twice   {measure::channels [measure::figures "[channel_text $bw $gd]bw_ghz_3 = 1\n"]}
+
+# sink droop
+set sinks "ids_1_1_xma1 = 2.9e-4\nids_2_1_xma1 = 3.0e-4\nids_3_1_xma1 = 3.03e-4\nids_1_2_xmb1 = 3.0e-4\nids_2_2_xmb1 = 3.0e-4\nids_3_2_xmb1 = 2.85e-4\n"
+harness::near  droop_worst    {dict get [measure::droop [measure::figures $sinks]] droop_pct} 5.0 1e-9
+harness::check droop_at       {dict get [measure::droop [measure::figures $sinks]] at} 2_xmb1
+set swapped [string map {ids_3_2_xmb1 ids_3_2_xtmp ids_1_2_xmb1 ids_3_2_xmb1} $sinks]
+set swapped [string map {ids_3_2_xtmp ids_1_2_xmb1} $swapped]
+harness::near  droop_low_end  {dict get [measure::droop [measure::figures $swapped]] droop_pct} 5.0 1e-9
+harness::near  droop_rise     {dict get [measure::droop [measure::figures "ids_1_1_x = 3.1e-4\nids_2_1_x = 3.0e-4\nids_3_1_x = 3.2e-4\n"]] droop_pct} -3.3333333 1e-6
+harness::fails droop_none     {measure::droop [measure::figures "max_vce = 1.2\n"]}
+harness::fails droop_missing  {measure::droop [measure::figures [string map {"ids_3_1_xma1 = 3.03e-4\n" ""} $sinks]]}
+harness::fails droop_garbled  {measure::droop [measure::figures [string map {"ids_1_2_xmb1 = 3.0e-4" "ids_1_2_xmb1 = nan"} $sinks]]}

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# hbt_limits.tcl    worst HBT junction voltages from a bench log
+# headroom.tcl    sink droop and worst HBT junction voltages
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -8,6 +8,10 @@ set path [file join $env(SIGNOFF_DIR) run.log]
 set channel [open $path]
 set text [read $channel]
 close $channel
+
+set droop [measure::droop [measure::figures $text]]
+puts [format "droop_pct = %.4f" [dict get $droop droop_pct]]
+puts "largest droop in [dict get $droop at]"
 
 set limits [measure::hbt_limits $text]
 puts [format "max_vce = %.4f" [dict get $limits max_vce]]
