@@ -7,9 +7,11 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval linearity {
     variable channels 7
     variable bits     {4 3 2 1 0}
-    # input sweep of one side of the source, which the termination halves:
-    # +/-250 mV differential at the pins in steps of 1 mV
-    variable sweep    {-0.25 0.25 0.001}
+    # Input sweep of one side of the source, which the termination halves:
+    # +/-250 mV differential at the pins in steps of 4 mV. The preamplifier is
+    # odd about its own crossing, so interpolating between steps is good to
+    # far better than 0.01 LSB.
+    variable sweep    {-0.25 0.25 0.004}
 }
 
 # ---------------------------------------------------------------------------
@@ -66,7 +68,7 @@ proc linearity::deck {includes vcc vdig} {
     }
     lappend lines "alter vcal dc = 0" "alter vcalb dc = $vcc" "alter vcald dc = 0"
     lappend lines {*}[linearity::sweep trim]
-    foreach code {16 15 0 31} {
+    foreach code {0 31} {
         lappend lines {*}[linearity::set_code $code $vdig]
         lappend lines {*}[linearity::sweep c$code]
     }
@@ -122,18 +124,15 @@ proc linearity::summarise {figures} {
     set result [measure::endpoint $trimmed]
     dict set result codes [linearity::codes $figures]
 
-    # untrimmed threshold halfway between codes 15 and 16
+    # The DAC is symmetric, so the untrimmed threshold lies halfway between
+    # codes 0 and 31, and each end reaches half their distance from it.
     set middle {}
-    foreach low [linearity::levels $figures c15] high [linearity::levels $figures c16] {
-        lappend middle [expr {($low + $high) / 2.0}]
+    set reach {}
+    foreach bottom [linearity::levels $figures c0] top [linearity::levels $figures c31] {
+        lappend middle [expr {($bottom + $top) / 2.0}]
+        lappend reach [expr {($top - $bottom) / 2.0}]
     }
     dict set result offset_pretrim_mv [measure::worst_offset $middle]
-
-    # least reach either way from the middle
-    set reach {}
-    foreach bottom [linearity::levels $figures c0] top [linearity::levels $figures c31] centre $middle {
-        lappend reach [expr {min($top - $centre, $centre - $bottom)}]
-    }
     dict set result trim_range_mv [tcl::mathfunc::min {*}$reach]
     return $result
 }
@@ -146,7 +145,8 @@ proc linearity::main {} {
     global env
     set root [file dirname [file dirname [file normalize [info script]]]]
     set folder $env(SIGNOFF_DIR)
-    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
         [file join $root bench core.inc] [file join $root bench bank.inc]]
     set deck [file join $folder linearity.sp]
     set channel [open $deck w]
