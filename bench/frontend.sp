@@ -20,7 +20,7 @@ foreach k 1 2 3 4 5 6 7
   alter vip dc = $&half
   alter vin dc = $&other
 
-  ac dec 40 1e8 1e11
+  ac dec 20 1e8 5e10
   let gain = mag(v(op$k) - v(on$k))
   let relative = gain / gain[0]
   meas ac bw_hz_$k when relative=0.70710678 fall=1

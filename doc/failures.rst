@@ -1,4 +1,64 @@
 Design failures
 ===============
 
-Each entry gives the failure as it was met, its cause and the fix.
+Each entry gives the failure as it was met, its cause and the fix. Figures come from the schematic unless stated.
+
+1. Junction areas in the wrong unit
+-----------------------------------
+
+The L2 followers' AC gain fell to 0.36, supply ramps drew 10 to 30 mA, and c2c outputs never switched in transient. Every MOS had ``as`` and ``ad`` written with ``u`` (1e-6 m\ :sup:`2`) instead of ``p`` (um\ :sup:`2`), which made each junction about a million times too large. Areas are now written in ``p`` in every cell and bench.
+
+2. Bias core above the V_CE limit
+---------------------------------
+
+The VBE/R core device of soar_bias sat at VBE + VGS, about 1.7 V. A diode-connected cascode now holds it at V_CE of about VBE.
+
+3. Bias follower offset
+-----------------------
+
+The nbias follower runs at 2.4 V of V_DS and its level-shift replica at 1 V, so nbias sat 15 mV high and a unit sink carried 61 uA instead of 51 uA. The follower now runs 20 % denser than the replica to cancel the DIBL difference.
+
+4. Bias start-up overshoot
+--------------------------
+
+At wake-up the core overshot and lifted nbias above its final value, so the line took 26 to 27 ns to settle within 1 %. A 0.15 pF capacitor from the PMOS mirror gate to VCC and a longer follower bring it to 22 to 23 ns at every corner.
+
+5. Ladder over budget
+---------------------
+
+The unit sink carries about 20 % more at V_DS of 2.2 V than at 1 V (DIBL at l = 0.5 um), so the ladder drew 1.07 mA. It now uses 7 bottom units, 6 replica units and 57.5 ohm segments.
+
+6. Stage-2 device with no current
+---------------------------------
+
+A cut-off stage-2 device of the preamplifier left its collector diode with no current, so the device saw about 2 VBE. A one-unit bleed on each stage-2 collector and a 150 ohm common load drop brought the worst V_CE from 1.54 V to 1.46 V at ss_cold.
+
+7. Trim reach too short
+-----------------------
+
+With a 0.6 um by 1 um unit device the trim reached only +/-35 mV, because narrow devices carry less current than their width suggests and the stage-1 Gm was higher than estimated. The unit was sized from a simulated threshold sweep (0.95 um), which reaches 52.7 mV or more at tt over 30 samples.
+
+8. Latch track device in forward V_CB
+-------------------------------------
+
+The master's track device saw 0.36 to 0.43 V of forward V_CB, because its base is at level 2 while the preamplifier output sits near VCC - VBE - 0.33 V. The master clock pair is now shifted down 0.2 V by a bypassed resistor. A collector resistor tried first made V_CB worse (0.48 V), since it lowers the collector.
+
+9. Latch hold pair near the V_CB limit
+--------------------------------------
+
+The hold pairs reached 0.295 V of forward V_CB with a 0.25 V swing plus the internal collector drop. Master and slave now swing 0.2 V on 500 ohm loads.
+
+10. Self-heating stall in a rail diode
+--------------------------------------
+
+A diode-connected npn13G2 as the master rail stopped the transient at ff_hot with 'timestep too small'. The rail is now a 1.75 kohm rppd.
+
+11. c2c input HBT at 2 VBE
+--------------------------
+
+A diode-loaded HBT collector with no current rises to within a threshold of VCC, so the off device of a bipolar c2c input would see about 2 VBE. The c2c input pair is hv nmos.
+
+12. Cal switches load the L1 emitters
+-------------------------------------
+
+The frontend bench first gave 4.27 GHz at tt. The seven hv pmos cal switches of w = 24 um on each L1 emitter were the cause, since replacing them by 100 ohm resistors restored the L1 response to beyond 12 GHz. The switches are now w = 8 um (5.0 GHz at ss_cold), and the L1 sinks sit behind 300 ohm to hide their drain capacitance.
