@@ -14,6 +14,7 @@ all: check
 check:
 	signoff validate $(CONFIG)
 	tclsh tests/all.tcl --syntax
+	tclsh scripts/lint.tcl
 
 test:
 	tclsh tests/all.tcl
