@@ -4,9 +4,10 @@
 .subckt soar_latch inp inn clkp clkn outp outn qp qn vcc vss nbias
 
 * master rail
-* The rail sits 0.7 V below vcc, so the data pair keeps V_CE under 1.5 V
-* with its bases at level 1.
-XRrm  vcc   mrail vss rppd w=1u l=6.5u        $ 1.75 kohm x 0.4 mA
+* The rail sits about 0.78 V below vcc. The off clock-hold device sees the
+* rail less the low master clock, 1.4 V at ss_cold with the clock held, and
+* the data pair stays out of forward bias at ff_hot.
+XRrm  vcc   mrail vss rppd w=1u l=7.85u       $ 2.1 kohm x 0.4 mA
 
 * master loads and data pair
 XRmp  mrail mp    vss rppd w=1u l=1.68u       $ 500 ohm, 0.2 V swing, V_CB of the hold pair
@@ -37,9 +38,10 @@ XQmch mhold mclkn mtail vss npn13G2 Nx=1
 XMmt  mtail nbias vss   vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u     $ 8 units, 0.4 mA
 
 * slave rail
-* The rail sits 0.45 V below vcc. The line driver bases sit on the slave
-* collectors, so its off device sees VBE plus this drop.
-XRrs  vcc   srail vss rppd w=1u l=4.1u        $ 1.12 kohm x 0.4 mA
+* The rail sits about 0.52 V below vcc. The off clock-hold device sees the
+* rail less the low clock, and the off line driver sees VBE plus the drop,
+* so this value keeps both near 1.4 V at ss_cold.
+XRrs  vcc   srail vss rppd w=1u l=4.96u       $ 1.35 kohm x 0.4 mA
 
 * slave loads and data pair
 XRsp  srail qp    vss rppd w=1u l=1.68u       $ 500 ohm, 0.2 V swing
