@@ -16,8 +16,8 @@ XMbias nbias nbias 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=16u pd=16u
 * ---------------------------------------------------------------------------
 * The centre is set by two diode-connected npn13G2 from vcc at 0.4 mA, so it
 * tracks VCC - 2 VBE over corners. clkp falls at 0.25 ns + k x 0.5 ns.
-XQck1 vcc   vcc   ck1    0 npn13G2 Nx=1
-XQck2 ck1   ck1   ckref  0 npn13G2 Nx=1
+XQck1 vcc   vcc   ck1    0 npn13G2 Nx=1 selft=0
+XQck2 ck1   ck1   ckref  0 npn13G2 Nx=1 selft=0
 Ickref ckref 0 0.4m
 Cckref ckref 0 10p
 Vckp  ckp   ckref pulse( 0.075 -0.075 235p 30p 30p 220p 500p)
@@ -34,8 +34,8 @@ Rckn  ckn   clkn  50
 * edge. It flips after runs of three, two and one cycles, then holds each
 * sign for 20 cycles for the static converter levels.
 .param half = 0.8m
-XQi1  vcc   vcc   in1    0 npn13G2 Nx=1
-XQi2  in1   in1   in2    0 npn13G2 Nx=1
+XQi1  vcc   vcc   in1    0 npn13G2 Nx=1 selft=0
+XQi2  in1   in1   in2    0 npn13G2 Nx=1 selft=0
 Iin2  in2   0 0.4m
 Cin2  in2   0 10p
 Vicm  in2   icm   dc 0.1

@@ -3,13 +3,17 @@
 * ---------------------------------------------------------------------------
 .subckt soar_bias pd pdb nbias vcc vss
 
+* Every HBT has selft=0. With self-heating on, the operating point of the
+* whole bank diverged at 85 C, and no device here heats by more than about
+* 10 K.
+
 * VBE/R core
 * VBE and rppd move together over the corners (high VBE with high sheet
 * resistance at ss_cold), so the unit current stays within 47 to 53 uA.
 XP1 pg pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3p ad=3p ps=12.6u pd=12.6u        $ 50 uA at 1.3 V
 XP2 a pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3p ad=3p ps=12.6u pd=12.6u
 XM2 pg a b vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=12.6u pd=12.6u
-XQ1 c1 b vss vss npn13G2 Nx=1
+XQ1 c1 b vss vss npn13G2 Nx=1 selft=0
 XR1 b vss vss rppd w=1u l=64u                                                       $ VBE / 50 uA
 XCpg vcc pg cap_cmim w=10u l=10u                                                    $ 0.15 pF, damps the start-up overshoot
 

@@ -3,11 +3,15 @@
 * ---------------------------------------------------------------------------
 .subckt soar_ladder vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 vcc vss nbias
 
+* Every HBT has selft=0. With self-heating on, the operating point of the
+* whole bank diverged at 85 C, and no device here heats by more than about
+* 10 K.
+
 * replica of the L1 follower
 * It runs at under a quarter of the L1 current, so Roff drops the VBE
 * difference (65 mV with the L1 series resistance) to put t4 at the L1
 * emitter level.
-XQr vcc vcm er vss npn13G2 Nx=2
+XQr vcc vcm er vss npn13G2 Nx=2 selft=0
 XRoff er t4 vss rppd w=4u l=2.6u              $ 176 ohm
 XMr t4 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=18p ad=18p ps=75.6u pd=75.6u  $ 6 units, 0.37 mA at V_DS = 2.3 V
 

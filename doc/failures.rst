@@ -62,3 +62,13 @@ A diode-loaded HBT collector with no current rises to within a threshold of VCC,
 -------------------------------------
 
 The frontend bench first gave 4.27 GHz at tt. The seven hv pmos cal switches of w = 24 um on each L1 emitter were the cause, since replacing them by 100 ohm resistors restored the L1 response to beyond 12 GHz. The switches are now w = 8 um (5.0 GHz at ss_cold), and the L1 sinks sit behind 300 ohm to hide their drain capacitance.
+
+13. Operating point lost at ff_hot
+----------------------------------
+
+Under mismatch at ff_hot the frontend bench ran for more than 14 minutes a sample and then failed its operating point ('The temperature limiting function received NaN', then gmin and source stepping failed). The cause is the kit's self-heating network of npn13G2 inside Newton's iterations over the whole bank at 85 C. With selft=0 on every HBT the same sample converges in 4.5 s. Self-heating is therefore off in every block and bench, which leaves out a rise of at most about 10 K (L1 at 1.6 mW) and shifts matched pairs alike.
+
+14. Latch clock-hold devices above 1.5 V
+----------------------------------------
+
+In the headroom bench the master clock-hold device reached 1.519 V of V_CE at ss_cold, and the slave's 1.495 V, hidden behind it. An off clock-hold device sees its rail less the low clock level, and the seven latches draw 0.7 mA through the clock-centre diodes, which lowers the clock further. Both rails were lowered (master 2.1 kohm, slave 1.35 kohm), giving 1.41 V at worst.
