@@ -3,40 +3,49 @@
 * ---------------------------------------------------------------------------
 .subckt soar_preamp sp sn tp tn c1p c1n op on vcc vss nbias
 
+* Every HBT has selft=0. With self-heating on, the operating point of the
+* whole bank diverged at 85 C, and no device here heats by more than about
+* 10 K.
+
 * input quad, signal pair
 * Each emitter has its own sink and the degeneration joins the emitters, so
-* it carries no DC current and costs no headroom.
-XQa1 c1n sp ea1 vss npn13G2 Nx=1
-XQa2 c1p sn ea2 vss npn13G2 Nx=1
+* it carries no DC current and costs no headroom. The capacitor across each
+* degeneration resistor lifts the quad's Gm above the cal switch pole, and
+* the stability bench holds the peaking it gives.
+XQa1 c1n sp ea1 vss npn13G2 Nx=1 selft=0
+XQa2 c1p sn ea2 vss npn13G2 Nx=1 selft=0
 XRa  ea1 ea2 vss rppd w=1u l=4.23u          $ 1.1 kohm, Gm within 5 % at 150 mV
+XCa  ea1 ea2 cap_cmim w=2.75u l=2.75u       $ 12 fF, zero near 12 GHz
 XMa1 ea1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u  $ 6 units, 0.3 mA
 XMa2 ea2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
 * input quad, reference pair, collectors crossed
-XQb1 c1p tp eb1 vss npn13G2 Nx=1
-XQb2 c1n tn eb2 vss npn13G2 Nx=1
+XQb1 c1p tp eb1 vss npn13G2 Nx=1 selft=0
+XQb2 c1n tn eb2 vss npn13G2 Nx=1 selft=0
 XRb  eb1 eb2 vss rppd w=1u l=4.23u
+XCb  eb1 eb2 cap_cmim w=2.75u l=2.75u
 XMb1 eb1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 XMb2 eb2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
 * stage 1 collector clamp
 * The collectors sit VBE + 0.6 V below vcc at balance. A lower level raises
-* V_CB of the quad at ff_hot, a higher one V_CE at ss_cold.
-XQl  vcc vcc d1 vss npn13G2 Nx=2            $ 1.3 mA of the quad and trim
-XRc  d1 d2 vss rppd w=4u l=1.54u            $ 100 ohm, common drop
-XR1p d2 c1p vss rppd w=1u l=3.85u           $ 1 kohm load
-XR1n d2 c1n vss rppd w=1u l=3.85u
+* V_CB of the quad at ff_hot, a higher one V_CE at ss_cold. Most of the drop
+* is common, so the collector swing at the range ends stays inside both.
+XQl  vcc vcc d1 vss npn13G2 Nx=2 selft=0            $ 1.3 mA of the quad and trim
+XRc  d1 d2 vss rppd w=4u l=2.65u            $ 170 ohm, common drop
+XR1p d2 c1p vss rppd w=1u l=3.27u           $ 850 ohm load
+XR1n d2 c1n vss rppd w=1u l=3.27u
 
 * stage 2 pair and tail
-XQ2p k2p c1n e2 vss npn13G2 Nx=1
-XQ2n k2n c1p e2 vss npn13G2 Nx=1
+XQ2p k2p c1n e2 vss npn13G2 Nx=1 selft=0
+XQ2n k2n c1p e2 vss npn13G2 Nx=1 selft=0
 XM2  e2 nbias vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=128.4u pd=128.4u  $ 12 units, 0.6 mA
 
 * stage 2 collector clamp
 * The diodes take one VBE off V_CE of the pair. A unit bleed keeps each diode
 * on when its device is cut off, or the off device would see about 2 VBE.
-XQdp y2p y2p k2p vss npn13G2 Nx=1
-XQdn y2n y2n k2n vss npn13G2 Nx=1
+XQdp y2p y2p k2p vss npn13G2 Nx=1 selft=0
+XQdn y2n y2n k2n vss npn13G2 Nx=1 selft=0
 XMbp k2p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=10.7u pd=10.7u  $ 1 unit bleed
 XMbn k2n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=10.7u pd=10.7u
 
@@ -46,12 +55,12 @@ XR2p y2c y2p vss rppd w=1u l=2.31u          $ 600 ohm
 XR2n y2c y2n vss rppd w=1u l=2.31u
 
 * output and feedback followers
-XQfp vcc y2p op vss npn13G2 Nx=1
-XQfn vcc y2n on vss npn13G2 Nx=1
+XQfp vcc y2p op vss npn13G2 Nx=1 selft=0
+XQfn vcc y2n on vss npn13G2 Nx=1 selft=0
 XMfp op nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u  $ 6 units, 0.3 mA
 XMfn on nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
 * feedback into the stage 1 collectors
-XRfp op c1n vss rppd w=0.5u l=25u           $ 13 kohm, sets gain against bandwidth
-XRfn on c1p vss rppd w=0.5u l=25u
+XRfp op c1n vss rppd w=0.5u l=70u           $ 36 kohm, gain of 5 at ff_hot
+XRfn on c1p vss rppd w=0.5u l=70u
 .ends soar_preamp
