@@ -72,3 +72,13 @@ Under mismatch at ff_hot the frontend bench ran for more than 14 minutes a sampl
 ----------------------------------------
 
 In the headroom bench the master clock-hold device reached 1.519 V of V_CE at ss_cold, and the slave's 1.495 V, hidden behind it. An off clock-hold device sees its rail less the low clock level, and the seven latches draw 0.7 mA through the clock-centre diodes, which lowers the clock further. Both rails were lowered (master 2.1 kohm, slave 1.35 kohm), giving 1.41 V at worst.
+
+15. Cal switch pole and gate loading
+------------------------------------
+
+With w = 8 um switches the least bandwidth was still 4.98 GHz at ss_cold. Stage by stage at ss_cold, the cal switch pole lay at 8.3 GHz and the L1 pole at 16 GHz, both set mostly by the switch's own gate capacitance (about 14 fF in each of seven channels). The signal switch gates are now fed from cal through 52 kohm, so above a few hundred MHz each gate follows its channel, and a 12 fF capacitor across each degeneration resistor of the quad places a zero near 12 GHz. The least bandwidth rose to 7.62 GHz at ss_cold. A 13 kohm gate resistor first raised settle_ps to 344, since the gate's recovery coupled a tail into the follower base. Wider switches and a resistor between each L2 emitter and its sink both lowered the bandwidth and were dropped.
+
+16. Preamplifier input pair at 1.502 V
+--------------------------------------
+
+With the input 125 mV a side beyond mid-scale, the quad's signal devices reached 1.502 V of V_CE at ss_cold. The stage-1 load fell from 1 kohm to 850 ohm and the common drop rose from 100 to 170 ohm, so the collector level at balance is kept and the swing at the range ends is smaller (1.47 V at ss_cold, 0.28 V forward V_CB at ff_hot). The feedback resistors rose to 36 kohm to keep a DC gain of about 5.
