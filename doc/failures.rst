@@ -82,3 +82,13 @@ With w = 8 um switches the least bandwidth was still 4.98 GHz at ss_cold. Stage 
 --------------------------------------
 
 With the input 125 mV a side beyond mid-scale, the quad's signal devices reached 1.502 V of V_CE at ss_cold. The stage-1 load fell from 1 kohm to 850 ohm and the common drop rose from 100 to 170 ohm, so the collector level at balance is kept and the swing at the range ends is smaller (1.47 V at ss_cold, 0.28 V forward V_CB at ff_hot). The feedback resistors rose to 36 kohm to keep a DC gain of about 5.
+
+17. Group-delay spread under mismatch
+-------------------------------------
+
+The first full run over 30 mismatch samples a corner (CI run of this landing, schematic) gave a spread of preamplifier group delay at 1 GHz of up to 5.95 ps at tt, 6.62 ps at ss_cold and 4.98 ps at ff_hot, against 5 ps. The spread without mismatch is 0.5 ps, so HBT area and sink mismatch dominate, beyond the 2.5 ps that the plan gave them. This is the first recorded attempt at the row, which stays pending. Three ss_cold samples also found no operating point (gmin, source and transient stepping all failed) and print no figure.
+
+18. Simulator notes inside figure lines
+---------------------------------------
+
+Three linearity samples stopped with a missing trim decision, because ngspice's note 'Starting dynamic gmin stepping' landed inside a printed line (``sar_4_1 = -1Note: ...``). The bench now writes its figures to a file of their own, and a missing figure still fails the run.

@@ -37,7 +37,8 @@ proc linearity::sweep {tag} {
     set lines [list "dc vip [join $sweep { }]" "let vpins = v(vinp) - v(vinn)"]
     for {set k 1} {$k <= $channels} {incr k} {
         lappend lines "let d$k = v(op$k) - v(on$k)"
-        lappend lines "meas dc lin_${tag}_$k find vpins when d$k=0 cross=1"
+        lappend lines "meas dc lin_${tag}_$k find vpins when d$k=0 cross=1" \
+            "print lin_${tag}_$k >> figures.log"
     }
     return $lines
 }
@@ -62,7 +63,7 @@ proc linearity::deck {includes vcc vdig} {
         }
         lappend lines "op"
         for {set k 1} {$k <= $channels} {incr k} {
-            lappend lines "let sar_${k}_$bit = v(op$k) - v(on$k)" "print sar_${k}_$bit" \
+            lappend lines "let sar_${k}_$bit = v(op$k) - v(on$k)" "print sar_${k}_$bit >> figures.log" \
                 "if sar_${k}_$bit lt 0" "alter vt${k}_$bit dc = 0" "end"
         }
     }
@@ -153,6 +154,8 @@ proc linearity::main {} {
     puts -nonewline $channel [linearity::deck $includes $env(SIGNOFF_VDD) $env(SIGNOFF_VDIG)]
     close $channel
 
+    file delete [file join $folder figures.log]
+    cd $folder
     if {[catch {exec ngspice -b $deck 2>@1} text]} {
         set channel [open [file join $folder linearity.log] w]
         puts $channel $text
@@ -163,7 +166,16 @@ proc linearity::main {} {
     puts $channel $text
     close $channel
 
-    set result [linearity::summarise [measure::figures $text]]
+    # Figures go to their own file, because the simulator's notes can land
+    # inside a line of its standard output.
+    set path [file join $folder figures.log]
+    if {![file exists $path]} {
+        error "linearity: ngspice wrote no figures.log"
+    }
+    set channel [open $path]
+    set figures [read $channel]
+    close $channel
+    set result [linearity::summarise [measure::figures $figures]]
     foreach name {inl_lsb offset_pretrim_mv offset_lsb gain_error_pct trim_range_mv} {
         puts [format "%s = %.4f" $name [dict get $result $name]]
     }
