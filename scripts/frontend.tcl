@@ -4,10 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set path [file join $env(SIGNOFF_DIR) run.log]
-set channel [open $path]
-set text [read $channel]
-close $channel
+set text [measure::run_log]
 
 set summary [measure::channels [measure::figures $text]]
 puts [format "bw_ghz = %.4f" [dict get $summary bw_ghz]]

@@ -4,10 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set path [file join $env(SIGNOFF_DIR) run.log]
-set channel [open $path]
-set text [read $channel]
-close $channel
+set text [measure::run_log]
 
 set droop [measure::droop [measure::figures $text]]
 puts [format "droop_pct = %.4f" [dict get $droop droop_pct]]

@@ -59,6 +59,15 @@ proc measure::worst_offset {levels} {
 # Simulator output
 # ---------------------------------------------------------------------------
 
+# the log of the bench run that a post script follows
+proc measure::run_log {} {
+    global env
+    set channel [open [file join $env(SIGNOFF_DIR) run.log]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # "name = value" lines, repeated names kept in order
 proc measure::figures {text} {
     set found [dict create]

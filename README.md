@@ -15,29 +15,61 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its latest figure. Every figure comes from the schematic (transistor netlists with estimated wire loads), and no layout is extracted yet. A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of `signoff run signoff/soar.toml` on this landing. No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench | Status |
+|---|---|---|---|---|
+| bandwidth | at least 5 GHz | 7.64 GHz (ss_cold) | frontend | met |
+| group_delay_spread | at most 5 ps, 30 samples | 6.62 ps (ss_cold) | frontend | pending, missed |
+| stability | at most 1.0 dB | 0.50 dB (tt) | stability | met |
+| headroom | at most 5 % | 3.48 % (ss_cold) | headroom | met |
+| transition_error | at most 0.2 LSB, 30 samples | 0.069 LSB | linearity | met |
+| offset_before_trim | reported | 51.0 mV worst | linearity | reported |
+| converter_offset | reported | -0.40 to 0.47 LSB | linearity | reported |
+| converter_gain_error | reported | -5.9 to 7.6 % | linearity | reported |
+| bias_startup | at most 150 ns | 7.7 ns (ss_cold) | startup | met |
+| conversion_typical, conversion | 0 code errors | none | convert, not built | pending |
+| wake_up | at most 150 ns | none | convert, not built | pending |
+| active_power | at most 200 mW | none | convert, not built | pending |
+| power_down_current | at most 20 uA | none | pdcurrent, not built | pending |
+| model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | none | model, not built | pending |
+| logic rows | 0 failures, no negative slack | none | soar_cal, not built | pending |
+
+The project's own rows are held at every corner as well.
+
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| bandwidth | at least 5 GHz | pending | frontend bench |
-| group_delay_spread | at most 5 ps | pending | frontend bench |
-| stability | at most 1.0 dB | pending | stability bench |
-| headroom | at most 5 % | pending | headroom bench |
-| transition_error | at most 0.2 LSB | pending | linearity bench |
-| conversion_typical, conversion | 0 code errors | pending | convert bench, not built |
-| wake_up | at most 150 ns | pending | convert bench, not built |
-| active_power | at most 200 mW | pending | convert bench, not built |
-| power_down_current | at most 20 uA | pending | pdcurrent bench, not built |
-| bias_startup | at most 150 ns | pending | startup bench |
-| model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | pending | model, not built |
-| logic rows | 0 failures, no negative slack | pending | soar_cal, not built |
+| hbt_vce | at most 1.5 V | 1.475 V (ss_cold) | headroom |
+| hbt_vcb | at most 0.3 V forward | 0.289 V (ff_hot) | headroom |
+| latch_swing | at least 250 mV | 334 mV (ff_hot) | latch |
+| latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
+| c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
+| bias_settle | at most 28 ns | 23.0 ns (ss_cold) | startup |
+| trim_range | at least 45 mV, 30 samples | 46.7 mV | linearity |
+
+## Blocks
+
+Each block is one subcircuit under cir/. The currents below were read from a transient at tt.
+
+| Cell | Function | mA at tt |
+|---|---|---|
+| soar_l1 | 100 ohm termination, vcm generator, shared L1 followers | 4.05 |
+| soar_l2 | signal followers behind bootstrapped cal switches, tap followers, rail diode | 1.78 a channel |
+| soar_preamp | double-differential Cherry-Hooper with emitter-follower feedback | 2.61 a channel |
+| soar_trimdac | 5-bit symmetric current steering with a cal-mode half step | 0.09 a channel |
+| soar_latch | ECL master-slave latch and 600 ohm line driver | 1.39 a channel |
+| soar_c2c | CML-to-CMOS converter, output at vss in power-down | 0.07 a channel |
+| soar_ladder | rppd ladder of 25 mV segments on a replica of L1 | 0.89 |
+| soar_bias | VBE/R reference, start-up and nbias line driver | 0.79 |
+
+The clock buffer, power-on reset, level shifters, calibration logic and top level are not built yet.
 
 ## Use
 
 Two commands cover the normal work on a fresh machine, from the project's root:
 
 ```
-make typical     # every bench once at the typical corner
+make typical     # every bench once at the typical corner (the whole converter once it exists)
 make test        # the project's own tests of its measurement scripts
 ```
 
