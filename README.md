@@ -73,7 +73,7 @@ make typical     # every bench once at the typical corner (the whole converter o
 make test        # the project's own tests of its measurement scripts
 ```
 
-`bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list.
+`bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. It took 29 minutes on 8 cores for this landing, mostly in the 90 mismatch runs each of the frontend and linearity benches.
 
 ## Tools
 
