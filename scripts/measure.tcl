@@ -188,3 +188,176 @@ proc measure::droop {figures} {
     }
     return [dict create droop_pct $worst at $at]
 }
+
+# ---------------------------------------------------------------------------
+# Conversion
+# ---------------------------------------------------------------------------
+
+# Columns of an ngspice wrdata file written with wr_singlescale and
+# wr_vecnames, as a dict of name to list.
+proc measure::table {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "table: $path has no header"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "table: $path row $row has [llength $values] values for [llength $names] columns"
+        }
+        set index 0
+        foreach value $values {
+            measure::number $value "table $path row $row"
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    if {$row < 3} {
+        error "table: $path holds no rows"
+    }
+    set result [dict create]
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
+}
+
+# Times at which values cross level, by linear interpolation, on the rising
+# or falling edge.
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "crossings: edge must be rise or fall, not '$edge'"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set here [expr {$value - $level}]
+        if {($edge eq "rise" && $previous < 0 && $here >= 0)
+            || ($edge eq "fall" && $previous > 0 && $here <= 0)} {
+            lappend found [expr {$previous_time + ($time - $previous_time) * double($previous) / ($previous - $here)}]
+        }
+        set previous_time $time
+        set previous $here
+    }
+    return $found
+}
+
+# Values interpolated at instants, which must rise and lie within the times.
+proc measure::sample {times values instants} {
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "sample: instant $instant lies outside the table"
+        }
+        while {$index < $last - 1 && [lindex $times $index+1] < $instant} {
+            incr index
+        }
+        if {$index > 0 && [lindex $times $index] > $instant} {
+            error "sample: instants must rise"
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        lappend result [expr {$t1 == $t0 ? double($v0) : $v0 + ($v1 - $v0) * double($instant - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# Output code of an input in mV: the number of thresholds (k - 4) LSB below it.
+proc measure::ideal_code {input} {
+    variable lsb_mv
+    measure::number $input ideal_code
+    set code 0
+    for {set k 1} {$k <= 7} {incr k} {
+        if {$input > ($k - 4) * $lsb_mv} { incr code }
+    }
+    return $code
+}
+
+# Code of seven thermometer bits, channel 1 first, or -1 for a bubble.
+proc measure::thermometer {bits} {
+    if {[llength $bits] != 7} {
+        error "thermometer: 7 bits expected, got [llength $bits]"
+    }
+    set code 0
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "thermometer: bit '$bit' is not 0 or 1"
+        }
+        if {$bit == 1} {
+            if {$code < 0} { return -1 }
+            incr code
+        } elseif {$code >= 0} {
+            set code [expr {-1 - $code}]
+        }
+    }
+    return [expr {$code < 0 ? -($code + 1) : $code}]
+}
+
+# Samples that are no thermometer code or lie more than one code from the
+# ideal code of their input.
+proc measure::code_errors {inputs words} {
+    if {[llength $inputs] != [llength $words] || [llength $inputs] == 0} {
+        error "code_errors: [llength $inputs] inputs for [llength $words] codes"
+    }
+    set errors 0
+    foreach input $inputs bits $words {
+        set code [measure::thermometer $bits]
+        if {$code < 0 || abs($code - [measure::ideal_code $input]) > 1} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# Codes 0 to 7 that never appear as a thermometer code.
+proc measure::missing_codes {words} {
+    set seen {}
+    foreach bits $words {
+        set code [measure::thermometer $bits]
+        if {$code >= 0} { dict set seen $code 1 }
+    }
+    set missing 0
+    for {set code 0} {$code <= 7} {incr code} {
+        if {![dict exists $seen $code]} { incr missing }
+    }
+    return $missing
+}
+
+# Transition level of each channel on a rising ramp, midway between the last
+# sample that reads 0 and the next, in the units of the inputs.
+proc measure::transitions {inputs words} {
+    if {[llength $inputs] != [llength $words] || [llength $inputs] < 2} {
+        error "transitions: [llength $inputs] inputs for [llength $words] codes"
+    }
+    set levels {}
+    for {set k 0} {$k < 7} {incr k} {
+        set last -1
+        set index 0
+        foreach bits $words {
+            if {[lindex $bits $k] == 0} { set last $index }
+            incr index
+        }
+        if {$last < 0 || $last == [llength $words] - 1} {
+            error "transitions: channel [expr {$k + 1}] does not change on the ramp"
+        }
+        set below [lindex $inputs $last]
+        set above [lindex $inputs $last+1]
+        if {$above <= $below} {
+            error "transitions: the ramp does not rise at channel [expr {$k + 1}]"
+        }
+        lappend levels [expr {($below + $above) / 2.0}]
+    }
+    return $levels
+}

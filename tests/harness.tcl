@@ -80,3 +80,11 @@ proc harness::summary {} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }
+
+# scratch folder for files that a test writes
+proc harness::scratch {} {
+    variable root
+    set path [file join $root build tests]
+    file mkdir $path
+    return $path
+}

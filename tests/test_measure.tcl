@@ -98,3 +98,78 @@ harness::near  droop_rise     {dict get [measure::droop [measure::figures "ids_1
 harness::fails droop_none     {measure::droop [measure::figures "max_vce = 1.2\n"]}
 harness::fails droop_missing  {measure::droop [measure::figures [string map {"ids_3_1_xma1 = 3.03e-4\n" ""} $sinks]]}
 harness::fails droop_garbled  {measure::droop [measure::figures [string map {"ids_1_2_xmb1 = 3.0e-4" "ids_1_2_xmb1 = nan"} $sinks]]}
+
+# wrdata table
+set cases [file join $harness::root tests cases]
+harness::near  table_value    {lindex [dict get [measure::table $cases/convert_table.dat] vin] 2} 0.0 1e-12
+harness::near  table_last     {lindex [dict get [measure::table $cases/convert_table.dat] v(dp0)] end} 3.1 1e-12
+harness::check table_rows     {llength [dict get [measure::table $cases/convert_table.dat] time]} 4
+harness::fails table_missing  {measure::table $cases/no_such_table.dat}
+set garbled [file join [harness::scratch] garbled.dat]
+set channel [open $garbled w]
+puts $channel " time vin\n 0 1\n 1e-10 x\n"
+close $channel
+harness::fails table_garbled  {measure::table $garbled}
+set short [file join [harness::scratch] short.dat]
+set channel [open $short w]
+puts $channel " time vin\n 0 1\n 1e-10\n"
+close $channel
+harness::fails table_short    {measure::table $short}
+
+# crossings and samples
+set clock {1 -1 -1 1 1 -1}
+harness::check crossings_fall {measure::crossings {0 1 2 3 4 5} $clock 0 fall} {0.5 4.5}
+harness::check crossings_rise {measure::crossings {0 1 2 3 4 5} $clock 0 rise} 2.5
+harness::check crossings_level {measure::crossings {0 1 2} {0 1 3} 2 rise} 1.5
+harness::fails crossings_edge {measure::crossings {0 1} {0 1} 0 up}
+harness::check sample_values  {measure::sample {0 1 2 3} {0 10 20 40} {0.5 2.25 3}} {5.0 25.0 40.0}
+harness::fails sample_outside {measure::sample {0 1 2 3} {0 10 20 40} {3.5}}
+harness::fails sample_order   {measure::sample {0 1 2 3} {0 10 20 40} {2.5 0.5}}
+
+# codes
+harness::check ideal_bottom   {measure::ideal_code -175} 0
+harness::check ideal_low      {measure::ideal_code -125} 1
+harness::check ideal_middle   {measure::ideal_code 0.1} 4
+harness::check ideal_on_step  {measure::ideal_code 50} 4
+harness::check ideal_top      {measure::ideal_code 175} 7
+harness::check thermo_code    {measure::thermometer {1 1 1 0 0 0 0}} 3
+harness::check thermo_bubble  {measure::thermometer {1 0 1 0 0 0 0}} -1
+harness::check thermo_top     {measure::thermometer {1 1 1 1 1 1 1}} 7
+harness::fails thermo_garbled {measure::thermometer {1 1 2 0 0 0 0}}
+harness::fails thermo_short   {measure::thermometer {1 1 0}}
+
+set near   {1 1 1 1 0 0 0}
+set far    {1 1 0 0 0 0 0}
+set bubble {1 1 0 1 0 0 0}
+harness::check errors_none    {measure::code_errors {10 60} [list $near {1 1 1 1 1 0 0}]} 0
+harness::check errors_one_off {measure::code_errors {-40} [list $far]} 0
+harness::check errors_far     {measure::code_errors {10 -40} [list $far $far]} 1
+harness::check errors_far_rev {measure::code_errors {-40 10} [list $far $far]} 1
+harness::check errors_bubble  {measure::code_errors {10 10} [list $bubble $near]} 1
+harness::check errors_sign    {measure::code_errors {-10} [list $near]} 0
+harness::check errors_flipped {measure::code_errors {-110} [list $near]} 1
+harness::fails errors_lengths {measure::code_errors {10 20} [list $near]}
+harness::check missing_none   {measure::missing_codes [list {0 0 0 0 0 0 0} {1 0 0 0 0 0 0} {1 1 0 0 0 0 0} {1 1 1 0 0 0 0} {1 1 1 1 0 0 0} {1 1 1 1 1 0 0} {1 1 1 1 1 1 0} {1 1 1 1 1 1 1}]} 0
+harness::check missing_two    {measure::missing_codes [list {0 0 0 0 0 0 0} {1 1 0 0 0 0 0} {1 1 1 1 1 1 1} {1 0 1 0 0 0 0}]} 5
+
+# transitions on a ramp of 1 mV a sample with channel 3 at +7 mV
+proc ramp_words {inputs offsets} {
+    set words {}
+    foreach input $inputs {
+        set bits {}
+        for {set k 1} {$k <= 7} {incr k} {
+            lappend bits [expr {$input > ($k - 4) * 50 + [lindex $offsets $k-1]}]
+        }
+        lappend words $bits
+    }
+    return $words
+}
+set ramp {}
+for {set input -250} {$input <= 250} {incr input} { lappend ramp [expr {$input + 0.25}] }
+set offsets {0 0 7 0 0 0 0}
+harness::near transition_ch3  {lindex [measure::transitions $ramp [ramp_words $ramp $offsets]] 2} -43.25 1e-9
+harness::near transition_ch1  {lindex [measure::transitions $ramp [ramp_words $ramp $offsets]] 0} -150.25 1e-9
+harness::near residual_ch3    {dict get [measure::endpoint [measure::transitions $ramp [ramp_words $ramp $offsets]]] inl_lsb} 0.14 1e-9
+harness::near residual_ch5    {dict get [measure::endpoint [measure::transitions $ramp [ramp_words $ramp {0 0 0 0 -9 0 0}]]] inl_lsb} 0.18 1e-9
+harness::fails transition_none {measure::transitions $ramp [ramp_words $ramp {0 0 0 0 0 0 300}]}
+harness::fails transition_falling {measure::transitions [lreverse $ramp] [lreverse [ramp_words $ramp $offsets]]}
