@@ -8,8 +8,8 @@
 * 10 K.
 
 * termination, 2 x 50 ohm to the centre tap
-XRtp vinp vcm vss rppd w=4u l=0.72u       $ 50 ohm, wide for 10 mA peak
-XRtn vinn vcm vss rppd w=4u l=0.72u
+XRtp vinp vcm vss rppd w=4u l=0.5u        $ 50 ohm with its end resistance, wide for 10 mA peak
+XRtn vinn vcm vss rppd w=4u l=0.5u
 
 * vcm generator, 100 mV below vcc
 XRcm vcc vcm vss rppd w=1u l=1.85u        $ 500 ohm x 0.2 mA
