@@ -4,7 +4,7 @@ Design review
 1. Result
 ---------
 
-The architecture was reviewed twice before design work, from the specification and the plan alone. The table below keeps each finding with its fix and the run that covers it. A cover marked *not built yet* names a bench or block that comes with the whole converter or later.
+The architecture was reviewed twice before design work, from the specification and the plan alone. The table below keeps each finding with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -44,17 +44,17 @@ The architecture was reviewed twice before design work, from the specification a
      - major
      - Switching logic in power-down draws about 12 uA from VDD, unseen by d_cosim.
      - clk_cal stopped at the pin by a static gate on raw pd, logic as standard cells in pdcurrent.
-     - pdcurrent, not built yet
+     - pdcurrent at ff_hot, whole soar_cal as kit cells
    * - DR7
      - major
      - A supply ramp with pd low leaves soar_cal's flops random, so valid can rise untrimmed.
      - soar_por ORed with pd ahead of the reset synchroniser.
-     - startup supply-ramp case and Icarus reset test, not built yet
+     - convert from a supply ramp; logic reset test (unknown_outputs)
    * - DR8
      - major
      - A late 2 GHz clock lets the SAR decide on stale latch states.
      - clk_ok from an amplitude detector gates the SAR and valid.
-     - logic bench late and missing clock, not built yet
+     - soar_cal Icarus test (late, held and falling clk_ok); clock bench clkok_drop_ns
    * - DR9
      - major
      - HBT area mismatch adds 0.8 to 2.1 ps of group-delay spread outside the budget.
@@ -69,27 +69,27 @@ The architecture was reviewed twice before design work, from the specification a
      - major
      - With pd low, a supply ramp releases soar_por near 2.6 V and calibration ends before VCC is up.
      - Power-up count of 2^16 clk_cal cycles after soar_por, supply ramp bounded to 200 us.
-     - startup por_vcc_v and logic bench power-up cases, not built yet
+     - por bench por_vcc_v and por_vdd_v; soar_cal Icarus test with the full count
    * - DR12
      - major
      - dec and trim crossed in the top level pass every row, since no bench closes the loop under mismatch.
      - Packing and polarity fixed, convert under a mismatch sample checks each channel's residual.
-     - convert under mismatch, not built yet
+     - mismatch bench trim_residual_lsb and trim_spread; planted fault dec_reversed
    * - DR13
      - major
      - Leaking trim flops and floating c2c outputs in power-down are not counted.
      - soar_c2c holds its output at vss in power-down, whole soar_cal in pdcurrent.
-     - latch bench c2c_pd_v; pdcurrent, not built yet
+     - latch bench c2c_pd_v; pdcurrent at ff_hot
    * - DR14
      - major
      - An undefined dp/dn load lets a terminated line cut the swing to about 50 mV.
      - Unterminated line of at most 150 fF with at least 250 mV per line.
-     - latch out_swing_mv; convert with 150 fF, not built yet
+     - latch out_swing_mv; convert out_swing_mv with 150 fF on all fourteen lines
    * - DR15
      - major
      - A count gated by pd cannot run while pd is held, so valid comes 262 us late.
      - Count from clk_cal ahead of the pd gate, reset by soar_por alone.
-     - logic bench power-up cases, not built yet
+     - soar_cal Icarus test, power-up with pd held high past the count
    * - DR16
      - major
      - A cross-coupled pair driven through followers puts 2 VBE across the off device.
@@ -99,7 +99,7 @@ The architecture was reviewed twice before design work, from the specification a
      - major
      - A held clock gives a DC amplitude detector full output, so clk_ok rises on a dead clock.
      - AC-coupled detector input, SAR restarts if clk_ok falls.
-     - startup held-clock case and logic bench, not built yet
+     - clock bench held and stopped cases; soar_cal Icarus test
    * - DR18
      - minor
      - The SAR residual is one-sided and the budget ignored the end-point frame.

@@ -92,3 +92,33 @@ The first full run over 30 mismatch samples a corner (CI run of this landing, sc
 ---------------------------------------
 
 Three linearity samples stopped with a missing trim decision, because ngspice's note 'Starting dynamic gmin stepping' landed inside a printed line (``sar_4_1 = -1Note: ...``). The bench now writes its figures to a file of their own, and a missing figure still fails the run.
+
+19. Input termination at 64 ohm a side
+--------------------------------------
+
+The rppd termination of soar_l1, drawn as 4 x 0.72 um, simulates to 64 ohm at tt because its end resistance was left out, so the differential termination was 128 ohm. It is now 4 x 0.5 um, 49.9 ohm at tt.
+
+20. Power-on reset released early
+---------------------------------
+
+On a VCC ramp soar_por released near 0.8 V, since with every device off the comparator nodes followed VCC through junction capacitance. The stage after the VCC comparator is now skewed toward its pull-down, with a small capacitor on its output. Its saturated copy transistor also held the output only to about VCC - 1.15 V, which a plain inverter read as high, so the output is now sensed by a PMOS referred to VCC with a current-source load.
+
+21. Power-on reset lag and current
+----------------------------------
+
+The release trailed the ramp by 100 to 280 mV, from 8 um detector gates and a 37 fF node. Short gates and hysteresis on the comparator output itself brought it within the window at every corner. The current reached 1.96 uA at ff_hot against 2 uA, and every detector resistor was scaled by 1.25 to give 1.58 uA.
+
+22. Level-2 clock 140 mV low
+----------------------------
+
+The first soar_clkbuf put the clock centre 140 mV below VCC - 2 VBE, from the low-side drop of its CML loads and the VBE of its high-current followers and rail diode. Each load is now a divider between vcc and the rail, and the rail diode is Nx = 8. The centre now lies within 12 mV of VCC - 2 VBE at every corner. The detector's reference HBT also reached 0.24 V forward V_CB at ss_cold with the clock held, and a lower common resistor (2.5 kohm) brought it to 0.12 V.
+
+23. Co-simulated logic hung on a wide port
+------------------------------------------
+
+The first whole-converter run stalled at the start of the transient. The Icarus interface of ngspice 45 stores each port in one 32-bit word and hangs on a wider port (a counter of 33 bits hung where 32 ran). The wrapper now has one input bus and two output buses of 5 and 32 bits.
+
+24. Whole-converter transient too slow
+--------------------------------------
+
+The first 20 ns of convert took 68 s. With XSPICE devices present ngspice cuts the truncation tolerance to 1, and the sparse solver was in use. KLU and the analog tolerance kept for the bridges (xtrtol = 7), with a largest step of 20 ps, brought it to 29 s.

@@ -76,7 +76,12 @@ proc cells::spice {verilog library order} {
             }
             lappend nodes [dict get $map $pin]
         }
-        lappend lines "X[cells::net [string trim $instance _]] $nodes $cell"
+        # a flop is named after its output, so benches can reach its state
+        set name [cells::net [string trim $instance _]]
+        if {[dict exists $map Q] && [string match *df* $cell]} {
+            set name [dict get $map Q]
+        }
+        lappend lines "X$name $nodes $cell"
         incr count
     }
     if {$count == 0} {

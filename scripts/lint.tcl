@@ -72,6 +72,11 @@ proc lint::main {root} {
         error "lint: no blocks under cir/"
     }
     set cells [lmap path $paths {file rootname [file tail $path]}]
+
+    # the logic's own view comes from the bench or from synthesis
+    foreach path [glob -nocomplain [file join $root rtl *.sv]] {
+        lappend cells [file rootname [file tail $path]]
+    }
     set bad 0
     foreach path $paths {
         set channel [open $path]

@@ -23,7 +23,8 @@ proc line_of {text instance} {
 
 # pins in the kit's order, supplies added
 harness::check cells_header   {lindex [split [cells::spice $small $library $order] \n] 0} ".subckt t clk rst d0 d1 q0 q1 q2 y vdd vss"
-harness::check cells_flop     {line_of [cells::spice $small $library $order] X12} "X12 q0 clk _00_ _02_ vdd vss sg13g2_dfrbpq_1"
+harness::check cells_flop     {line_of [cells::spice $small $library $order] Xq0} "Xq0 q0 clk _00_ _02_ vdd vss sg13g2_dfrbpq_1"
+harness::check cells_flop_name {line_of [cells::spice $small $library $order] X13} ""
 harness::check cells_xor      {line_of [cells::spice $small $library $order] X09} "X09 _00_ d0 d1 vdd vss sg13g2_xor2_1"
 harness::check cells_count    {llength [lsearch -all [split [cells::spice $small $library $order] \n] X*]} 10
 harness::check cells_net      {cells::net {\trim[34] }} trim34
