@@ -122,3 +122,8 @@ The first whole-converter run stalled at the start of the transient. The Icarus 
 --------------------------------------
 
 The first 20 ns of convert took 68 s. With XSPICE devices present ngspice cuts the truncation tolerance to 1, and the sparse solver was in use. KLU and the analog tolerance kept for the bridges (xtrtol = 7), with a largest step of 20 ps, brought it to 29 s.
+
+25. No valid in the first whole-converter run
+---------------------------------------------
+
+valid never rose, because soar_por stayed asserted for the whole 412 ns run. Its detectors run at tenths of a microampere and release about 0.4 us after a 20 ns supply ramp (0.39 to 0.42 us over the three corners, soar_por alone), so the power-up count never started. This is harmless on silicon, where the supply ramp is far slower and the count adds 262 us, but the bench's time line was too short. pd is now released at 520 ns, and the sampling clock starts at 440 ns so that the quiet first part stays cheap.
