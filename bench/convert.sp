@@ -23,9 +23,10 @@ SOAR convert: whole converter from power-up through calibration to codes
 .param fsine  = 0.97g
 .param asine  = 0.19
 
-* KLU, and the analog truncation tolerance kept for the bridges, which
-* ngspice would otherwise cut to 1. Together they halve the run time.
-.option klu xtrtol=7
+* The analog truncation tolerance is kept for the bridges, which ngspice
+* would otherwise cut to 1, at about half the run time. KLU is left out,
+* since with it the ss_cold run stopped on a time step too small.
+.option xtrtol=7
 .csparam tpd    = {tpd}
 .csparam tramp0 = {tramp0}
 .csparam tramp1 = {tramp1}

@@ -127,3 +127,8 @@ The first 20 ns of convert took 68 s. With XSPICE devices present ngspice cuts t
 ---------------------------------------------
 
 valid never rose, because soar_por stayed asserted for the whole 412 ns run. Its detectors run at tenths of a microampere and release about 0.4 us after a 20 ns supply ramp (0.39 to 0.42 us over the three corners, soar_por alone), so the power-up count never started. This is harmless on silicon, where the supply ramp is far slower and the count adds 262 us, but the bench's time line was too short. pd is now released at 520 ns, and the sampling clock starts at 440 ns so that the quiet first part stays cheap.
+
+26. Time step too small under KLU
+---------------------------------
+
+With KLU, the ss_cold run of convert stopped 17 ns after pd release with a time step too small at a stage-2 follower of channel 1's preamplifier, and the first pdcurrent run at ff_hot stopped the same way at an L1 follower. Both benches now use the sparse solver, which costs about a fifth more time than KLU on convert.

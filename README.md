@@ -19,37 +19,19 @@ The table lists each row of the specification with its worst figure over the thr
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| bandwidth | at least 5 GHz | 7.64 GHz (ss_cold) | frontend | met |
-| group_delay_spread | at most 5 ps, 30 samples | 6.62 ps (ss_cold) | frontend | pending, missed |
-| stability | at most 1.0 dB | 0.50 dB (tt) | stability | met |
-| headroom | at most 5 % | 3.48 % (ss_cold) | headroom | met |
-| transition_error | at most 0.2 LSB, 30 samples | 0.069 LSB | linearity | met |
-| offset_before_trim | reported | 51.0 mV worst | linearity | reported |
-| converter_offset | reported | -0.40 to 0.47 LSB | linearity | reported |
-| converter_gain_error | reported | -5.9 to 7.6 % | linearity | reported |
-| bias_startup | at most 150 ns | 7.7 ns (ss_cold) | startup | met |
-| conversion_typical, conversion | 0 code errors | none | convert, not built | pending |
-| wake_up | at most 150 ns | none | convert, not built | pending |
-| active_power | at most 200 mW | none | convert, not built | pending |
-| power_down_current | at most 20 uA | none | pdcurrent, not built | pending |
-| model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | none | model, not built | pending |
-| logic rows | 0 failures, no negative slack | none | soar_cal, not built | pending |
+@LOCKED@
 
-The project's own rows are held at every corner as well.
+The project's own rows are held at every corner unless a sample count is given.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| hbt_vce | at most 1.5 V | 1.475 V (ss_cold) | headroom |
-| hbt_vcb | at most 0.3 V forward | 0.289 V (ff_hot) | headroom |
-| latch_swing | at least 250 mV | 334 mV (ff_hot) | latch |
-| latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
-| c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
-| bias_settle | at most 28 ns | 23.0 ns (ss_cold) | startup |
-| trim_range | at least 45 mV, 30 samples | 46.7 mV | linearity |
+@OWN@
+
+The whole-converter bench, convert, runs the converter from a supply ramp with the calibration logic co-simulated in Icarus behind kit standard cells. In it the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is covered by the logic's own Icarus test. Its power figure does not contain the co-simulated logic's own power. pdcurrent holds the macro in power-down with both clocks running and the whole of soar_cal as kit standard cells in transistors, synthesised by Yosys at build time, with the power-up count taken as ended by an initial condition on its done flop.
 
 ## Blocks
 
-Each block is one subcircuit under cir/. The currents below were read from a transient at tt.
+Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. The currents below were read from a transient at tt.
 
 | Cell | Function | mA at tt |
 |---|---|---|
@@ -61,23 +43,32 @@ Each block is one subcircuit under cir/. The currents below were read from a tra
 | soar_c2c | CML-to-CMOS converter, output at vss in power-down | 0.07 a channel |
 | soar_ladder | rppd ladder of 25 mV segments on a replica of L1 | 0.89 |
 | soar_bias | VBE/R reference, start-up and nbias line driver | 0.79 |
+| soar_clkbuf | clock termination, CML buffer, level-2 followers, AC-coupled clk_ok detector | 5.03 with the latches' clock current |
+| soar_por | VCC and VDD detectors from delta-VBE pairs, with hysteresis | 0.0012 |
+| soar_lvlshift | VDD-to-VCC level shifter with output buffers, for pd and cal | leakage only |
+| soar_cal | calibration logic (rtl/soar_cal.sv), 87 flops in kit standard cells | |
 
-The clock buffer, power-on reset, level shifters, calibration logic and top level are not built yet.
+The calibration logic takes its decisions and drives its trim codes on these buses.
+
+| Signal | Channel k (1 to 7) | Meaning |
+|---|---|---|
+| dec[k-1] | from soar_c2c of channel k | 1 when the input is above the channel's threshold |
+| trim[5k-1:5k-5] | to soar_trimdac of channel k, bit 5k-1 the most significant | a higher code moves the threshold up |
 
 ## Use
 
 Two commands cover the normal work on a fresh machine, from the project's root:
 
 ```
-make typical     # every bench once at the typical corner (the whole converter once it exists)
-make test        # the project's own tests of its measurement scripts
+make convert     # builds the logic, then runs the whole converter at typical
+make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. It took 29 minutes on 8 cores for this landing, mostly in the 90 mismatch runs each of the frontend and linearity benches.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. @CITIME@
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners of the specification and judges every row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs ngspice 45, Tcl 8.6 with tcllib, GNU make and the IHP SG13G2 kit under PDK_ROOT.
+The project needs the sign-off command `signoff`, which runs the benches at the corners of the specification and judges every row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs ngspice 45 with its Icarus interface (d_cosim), Icarus Verilog 13, Yosys, Tcl 8.6 with tcllib, GNU make and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Layout of the repository
 
@@ -85,7 +76,8 @@ The project needs the sign-off command `signoff`, which runs the benches at the 
 |---|---|
 | cir/ | one SPICE subcircuit a block |
 | bench/ | ngspice benches |
-| scripts/ | Tcl measurements and command benches |
+| rtl/ | calibration logic in SystemVerilog and its d_cosim wrapper |
+| scripts/ | Tcl measurements, command benches, synthesis and netlisting |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases/ |
+| tests/ | tests of the scripts and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review and failure log |
