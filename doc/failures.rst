@@ -131,4 +131,4 @@ valid never rose, because soar_por stayed asserted for the whole 412 ns run. Its
 26. Time step too small under KLU
 ---------------------------------
 
-With KLU, the ss_cold run of convert stopped 17 ns after pd release with a time step too small at a stage-2 follower of channel 1's preamplifier, and the first pdcurrent run at ff_hot stopped the same way at an L1 follower. Both benches now use the sparse solver, which costs about a fifth more time than KLU on convert.
+With KLU, the ss_cold run of convert stopped 17 ns after pd release with a time step too small at a stage-2 follower of channel 1's preamplifier, and the first pdcurrent run at ff_hot stopped the same way at an L1 follower. Both benches now use the sparse solver, which costs about a fifth more time than KLU on convert. The ss_cold run of convert still stops, 20 ns after pd release at a stage-2 follower of channel 4, so the stop is not the solver's. It stays open, with conversion, wake_up and output_swing at ss_cold in the pending list.
