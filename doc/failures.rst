@@ -132,3 +132,13 @@ valid never rose, because soar_por stayed asserted for the whole 412 ns run. Its
 ---------------------------------
 
 With KLU, the ss_cold run of convert stopped 17 ns after pd release with a time step too small at a stage-2 follower of channel 1's preamplifier, and the first pdcurrent run at ff_hot stopped the same way at an L1 follower. Both benches now use the sparse solver, which costs about a fifth more time than KLU on convert. The ss_cold run of convert still stops, 20 ns after pd release at a stage-2 follower of channel 4, so the stop is not the solver's. It stays open, with conversion, wake_up and output_swing at ss_cold in the pending list.
+
+27. Code sweep short of channel 7
+---------------------------------
+
+With the termination at 50 ohm the input sweep reaches exactly +/-250 mV at the pins, and in four linearity samples channel 7 at code 31 lay beyond it (150 mV, a large positive offset and the trim's reach), so no transition was found and the sample gave no figure. The sweeps at codes 0 and 31 now reach +/-350 mV in steps of 6 mV. The four samples, rerun alone with the new sweep, gave figures (tt sample 5: 0.053 LSB, trim reach 54.3 mV; ff_hot sample 30: 0.026 LSB, 48.9 mV).
+
+28. Group-delay spread with the 50 ohm termination
+--------------------------------------------------
+
+With the termination corrected, the spread of preamplifier group delay at 1 GHz over 30 samples rose to 7.17 ps at ss_cold, 6.36 ps at tt and 5.44 ps at ff_hot (CI run of this landing, schematic), against 5 ps. Its cause was not studied. The change was a correction of the termination, not an attempt at this row, so entry 17 stays its only recorded attempt, and the row stays pending.

@@ -12,6 +12,9 @@ namespace eval linearity {
     # odd about its own crossing, so interpolating between steps is good to
     # far better than 0.01 LSB.
     variable sweep    {-0.25 0.25 0.004}
+    # The sweeps at codes 0 and 31 reach +/-350 mV in steps of 6 mV, because
+    # channel 7 at code 31 with a large positive offset lies beyond 250 mV.
+    variable wide     {-0.35 0.35 0.006}
 }
 
 # ---------------------------------------------------------------------------
@@ -31,10 +34,9 @@ proc linearity::set_code {code vdig} {
     return $lines
 }
 
-proc linearity::sweep {tag} {
+proc linearity::sweep {tag range} {
     variable channels
-    variable sweep
-    set lines [list "dc vip [join $sweep { }]" "let vpins = v(vinp) - v(vinn)"]
+    set lines [list "dc vip [join $range { }]" "let vpins = v(vinp) - v(vinn)"]
     for {set k 1} {$k <= $channels} {incr k} {
         lappend lines "let d$k = v(op$k) - v(on$k)"
         lappend lines "meas dc lin_${tag}_$k find vpins when d$k=0 cross=1" \
@@ -48,6 +50,8 @@ proc linearity::sweep {tag} {
 proc linearity::deck {includes vcc vdig} {
     variable bits
     variable channels
+    variable sweep
+    variable wide
     set lines [list "SOAR linearity: power-up trim, then static transition search"]
     foreach path $includes { lappend lines ".include $path" }
     lappend lines \
@@ -68,10 +72,10 @@ proc linearity::deck {includes vcc vdig} {
         }
     }
     lappend lines "alter vcal dc = 0" "alter vcalb dc = $vcc" "alter vcald dc = 0"
-    lappend lines {*}[linearity::sweep trim]
+    lappend lines {*}[linearity::sweep trim $sweep]
     foreach code {0 31} {
         lappend lines {*}[linearity::set_code $code $vdig]
-        lappend lines {*}[linearity::sweep c$code]
+        lappend lines {*}[linearity::sweep c$code $wide]
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n

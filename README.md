@@ -15,17 +15,50 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of `signoff run signoff/soar.toml` on this landing. No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of `signoff run signoff/soar.toml` on this landing. The linearity figures of four samples (tt 5 and 30, ff_hot 5 and 30) come from a rerun of those samples after a wider code sweep (doc/failures.rst, entry 27). No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-@LOCKED@
+| bandwidth | at least 5 GHz | 7.48 GHz (ss_cold) | frontend | met |
+| group_delay_spread | at most 5 ps, 30 samples | 7.17 ps (ss_cold) | frontend | pending, missed |
+| stability | at most 1.0 dB | 0.50 dB (tt) | stability | met |
+| headroom | at most 5 % | 3.14 % (ss_cold) | headroom | met |
+| transition_error | at most 0.2 LSB, 30 samples | 0.069 LSB (ss_cold) | linearity | met |
+| offset_before_trim | reported | 51.0 mV worst | linearity | reported |
+| converter_offset | reported | -0.40 to 0.47 LSB | linearity | reported |
+| converter_gain_error | reported | -5.8 to 7.6 % | linearity | reported |
+| conversion_typical | 0 code errors at tt | 0 | convert | met |
+| conversion | 0 code errors | 0 at tt and ff_hot, no figure at ss_cold | convert | pending |
+| wake_up | at most 150 ns | 125.2 ns (tt, ff_hot), no figure at ss_cold | convert | pending |
+| active_power | at most 200 mW at tt | 172.3 mW | convert | met |
+| power_down_current | at most 20 uA at ff_hot | 4.12 uA | pdcurrent | met |
+| bias_startup | at most 150 ns | 7.7 ns (ss_cold) | startup | met |
+| model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | none | model, not built | pending |
+| logic_reset | no unknown output | 0 | logic | met |
+| logic_bench | 0 failures | none | bench around the model, not built | pending |
+| logic slack and routing | no negative slack, no violation | none | flow, not built | pending |
 
 The project's own rows are held at every corner unless a sample count is given.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-@OWN@
+| hbt_vce | at most 1.5 V | 1.471 V (tt) | headroom |
+| hbt_vcb | at most 0.3 V forward | 0.254 V (ff_hot) | headroom |
+| latch_swing | at least 250 mV | 334 mV (ff_hot) | latch |
+| latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
+| c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
+| bias_settle | at most 28 ns | 23.0 ns (ss_cold) | startup |
+| trim_range | at least 45 mV, 30 samples | 46.7 mV (ff_hot) | linearity |
+| clock_swing | at least 250 mV | 295 mV (ff_hot) | clock |
+| clkok_running, clkok_drop | clk_ok high when running, low within 10 ns | 1, 3.26 ns (ss_cold) | clock |
+| por_vcc_low, por_vcc_high | release from 2.7 to 3.05 V | 2.80 to 2.95 V | por |
+| por_vdd_low, por_vdd_high | release from 0.85 to 1.05 V | 0.95 to 1.01 V | por |
+| por_current, por_brownout | at most 2 uA, asserts again below 2.7 V | 1.58 uA (ff_hot), 1 | por |
+| lvlshift_delay | at most 2 ns into 0.5 pF | 1.07 ns (ss_cold) | lvlshift |
+| output_swing | at least 250 mV a line | 339 mV (ff_hot), no figure at ss_cold (pending) | convert |
+| cal_test | 0 failed cases | 0 | logic |
+| trim_residual | at most 0.2 LSB, 2 samples at tt | 0.054 LSB | mismatch |
+| trim_spread | at least 6 steps, 2 samples at tt | 10 and 14 | mismatch |
 
 The whole-converter bench, convert, runs the converter from a supply ramp with the calibration logic co-simulated in Icarus behind kit standard cells. In it the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is covered by the logic's own Icarus test. Its power figure does not contain the co-simulated logic's own power. pdcurrent holds the macro in power-down with both clocks running and the whole of soar_cal as kit standard cells in transistors, synthesised by Yosys at build time, with the power-up count taken as ended by an initial condition on its done flop.
 
@@ -64,7 +97,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. @CITIME@
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. The CI run of this landing took 50 minutes on 8 cores. The five whole-converter runs take about 20 minutes each and start last, after the 90 mismatch runs each of the frontend and linearity benches.
 
 ## Tools
 
