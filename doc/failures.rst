@@ -136,7 +136,7 @@ With KLU, the ss_cold run of convert stopped 17 ns after pd release with a time 
 27. Code sweep short of channel 7
 ---------------------------------
 
-With the termination at 50 ohm the input sweep reaches exactly +/-250 mV at the pins, and in four linearity samples channel 7 at code 31 lay beyond it (150 mV, a large positive offset and the trim's reach), so no transition was found and the sample gave no figure. The sweeps at codes 0 and 31 now reach +/-350 mV in steps of 6 mV. The four samples, rerun alone with the new sweep, gave figures (tt sample 5: 0.053 LSB, trim reach 54.3 mV; ff_hot sample 30: 0.026 LSB, 48.9 mV).
+With the termination at 50 ohm the input sweep reaches exactly +/-250 mV at the pins, and in four linearity samples channel 7 at code 31 lay beyond it (150 mV, a large positive offset and the trim's reach), so no transition was found and the sample gave no figure. Sweeps of +/-350 mV, and then +/-300 mV, at codes 0 and 31 found those transitions, but the bias cell lost its operating point at the negative end in ss_cold sample 18, since one side of the input then lies 150 mV below its common mode, beyond the input range. The sweeps stay at +/-250 mV, and a threshold beyond either end is now taken at the end, so the trim reach printed for that channel is a lower bound.
 
 28. Group-delay spread with the 50 ohm termination
 --------------------------------------------------

@@ -12,9 +12,11 @@ namespace eval linearity {
     # odd about its own crossing, so interpolating between steps is good to
     # far better than 0.01 LSB.
     variable sweep    {-0.25 0.25 0.004}
-    # The sweeps at codes 0 and 31 reach +/-350 mV in steps of 6 mV, because
-    # channel 7 at code 31 with a large positive offset lies beyond 250 mV.
-    variable wide     {-0.35 0.35 0.006}
+    # An outer channel at code 0 or 31 can lie beyond this sweep. Its end
+    # then stands in for the threshold, so the reach is a lower bound. Wider
+    # sweeps leave the input range, and the bias cell lost its operating point
+    # there at ss_cold.
+    variable bound_mv 250.0
 }
 
 # ---------------------------------------------------------------------------
@@ -51,7 +53,6 @@ proc linearity::deck {includes vcc vdig} {
     variable bits
     variable channels
     variable sweep
-    variable wide
     set lines [list "SOAR linearity: power-up trim, then static transition search"]
     foreach path $includes { lappend lines ".include $path" }
     lappend lines \
@@ -75,7 +76,7 @@ proc linearity::deck {includes vcc vdig} {
     lappend lines {*}[linearity::sweep trim $sweep]
     foreach code {0 31} {
         lappend lines {*}[linearity::set_code $code $vdig]
-        lappend lines {*}[linearity::sweep c$code $wide]
+        lappend lines {*}[linearity::sweep c$code $sweep]
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -123,17 +124,36 @@ proc linearity::levels {figures tag} {
     return $levels
 }
 
+# thresholds at code 0 or 31, the sweep's end where one lies beyond it
+proc linearity::bounded {figures tag end} {
+    variable channels
+    set levels {}
+    for {set k 1} {$k <= $channels} {incr k} {
+        if {[dict exists $figures lin_${tag}_$k]} {
+            lappend levels [expr {1000.0 * [linearity::value $figures lin_${tag}_$k]}]
+        } else {
+            puts "channel $k at $tag lies beyond the sweep, taken as $end mV"
+            lappend levels $end
+        }
+    }
+    return $levels
+}
+
 proc linearity::summarise {figures} {
     variable channels
+    variable bound_mv
     set trimmed [linearity::levels $figures trim]
     set result [measure::endpoint $trimmed]
     dict set result codes [linearity::codes $figures]
 
     # The DAC is symmetric, so the untrimmed threshold lies halfway between
     # codes 0 and 31, and each end reaches half their distance from it.
+    # Where an end was bounded, the reach is a lower bound.
     set middle {}
     set reach {}
-    foreach bottom [linearity::levels $figures c0] top [linearity::levels $figures c31] {
+    set bottoms [linearity::bounded $figures c0 [expr {-$bound_mv}]]
+    set tops [linearity::bounded $figures c31 $bound_mv]
+    foreach bottom $bottoms top $tops {
         lappend middle [expr {($bottom + $top) / 2.0}]
         lappend reach [expr {($top - $bottom) / 2.0}]
     }

@@ -47,7 +47,13 @@ harness::near  lin_range_rev   {dict get [linearity::summarise $figures] trim_ra
 harness::check lin_range_sign  {expr {[dict get [linearity::summarise [measure::figures [lin_text $ideal $c31 $c0 $sar]]] trim_range_mv] < 0}} 1
 
 # a missing or garbled figure fails
-harness::fails lin_missing     {linearity::summarise [measure::figures [string map {"lin_c0_4 = -0.046\n" ""} [lin_text $ideal $c0 $c31 $sar]]]}
+harness::fails lin_missing     {linearity::summarise [measure::figures [string map {"lin_trim_4 = 0.0\n" ""} [lin_text $ideal $c0 $c31 $sar]]]}
+
+# a code-31 threshold beyond the sweep is taken at its end, 250 mV, so
+# channel 4 reaches at least 148 mV and channel 6 sets the least, 49 mV
+harness::near  lin_beyond      {dict get [linearity::summarise [measure::figures [string map {"lin_c31_4 = 0.05\n" ""} [lin_text $ideal $c0 $c31 $sar]]]] trim_range_mv} 49.0 1e-9
+harness::near  lin_beyond_low  {dict get [linearity::summarise [measure::figures [string map {"lin_c0_6 = 0.062\n" ""} [lin_text $ideal $c0 $c31 $sar]]]] trim_range_mv} 48.0 1e-9
+harness::fails lin_c31_garbled {linearity::summarise [measure::figures [string map {"lin_c31_4 = 0.05" "lin_c31_4 = failed"} [lin_text $ideal $c0 $c31 $sar]]]}
 harness::fails lin_garbled     {linearity::summarise [measure::figures [string map {"lin_trim_3 = -0.05" "lin_trim_3 = failed"} [lin_text $ideal $c0 $c31 $sar]]]}
 harness::fails lin_twice       {linearity::summarise [measure::figures "[lin_text $ideal $c0 $c31 $sar]lin_trim_2 = 0.1\n"]}
 
