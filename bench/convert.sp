@@ -24,8 +24,8 @@ SOAR convert: whole converter from power-up through calibration to codes
 .param asine  = 0.19
 
 * The analog truncation tolerance is kept for the bridges, which ngspice
-* would otherwise cut to 1, at about half the run time. KLU is left out,
-* since with it the ss_cold run stopped on a time step too small.
+* would otherwise cut to 1, at about half the run time. The sparse solver
+* is kept, as in every other bench.
 .option xtrtol=7
 .csparam tpd    = {tpd}
 .csparam tramp0 = {tramp0}
