@@ -290,19 +290,16 @@ proc measure::thermometer {bits} {
     if {[llength $bits] != 7} {
         error "thermometer: 7 bits expected, got [llength $bits]"
     }
-    set code 0
     foreach bit $bits {
         if {$bit ni {0 1}} {
             error "thermometer: bit '$bit' is not 0 or 1"
         }
-        if {$bit == 1} {
-            if {$code < 0} { return -1 }
-            incr code
-        } elseif {$code >= 0} {
-            set code [expr {-1 - $code}]
-        }
     }
-    return [expr {$code < 0 ? -($code + 1) : $code}]
+    set code [tcl::mathop::+ {*}$bits]
+    if {$bits ne [concat [lrepeat $code 1] [lrepeat [expr {7 - $code}] 0]]} {
+        return -1
+    }
+    return $code
 }
 
 # Samples that are no thermometer code or lie more than one code from the
