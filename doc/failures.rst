@@ -142,3 +142,8 @@ With the termination at 50 ohm the input sweep reaches exactly +/-250 mV at the 
 --------------------------------------------------
 
 With the termination corrected, the spread of preamplifier group delay at 1 GHz over 30 samples rose to 7.17 ps at ss_cold, 6.36 ps at tt and 5.44 ps at ff_hot (CI run of this landing, schematic), against 5 ps. Its cause was not studied. The change was a correction of the termination, not an attempt at this row, so entry 17 stays its only recorded attempt, and the row stays pending.
+
+29. Power-down current with the count still running
+---------------------------------------------------
+
+The first pdcurrent run read 131 uA, nearly all from VDD. Its initial condition set the output net of the count's done flop, which the flop's own slave latch overrode at the first step, so the power-up count kept clocking at 250 MHz. The netlister now names each flop after its output, and the bench sets the done flop's slave latch itself (net5 high, net2 low). The count then stays stopped, and the run reads 4.12 uA at ff_hot.
