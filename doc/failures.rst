@@ -158,3 +158,8 @@ The ss_cold run of convert still stops with a time step too small (entry 26 was 
 - Attempt 4, the sampling clock as the sum of its first three odd harmonics, which has 35 ps edges and no corners: all three corners stopped near 528 ns, so the stop does not come from the breakpoints at the source's edges.
 
 The bench stays with gear, which runs at tt and ff_hot. The cause is still open. The next step is a smaller bench with the bias cell, the clock buffer and one channel, started from pd release with the clock running.
+
+31. Frontend samples without an operating point at ss_cold
+----------------------------------------------------------
+
+In two of the 30 ss_cold mismatch draws (samples 16 and 18) the frontend bench finds no operating point. The sparse solver meets a singular matrix at a latch node (channel 1's master rail, channel 7's slave load), and every fallback fails, the transient operating point included, which ends with every node at NaN. The point itself is sound, because a DC sweep of the input reaches it with V_CE at most 1.46 V and forward V_CB at most 0.18 V, and nodesets taken from that sweep make the plain Newton solve converge at once onto the same point. Nodesets on part of the circuit, a pivot ratio of 0.01, KLU, more iterations, more gmin and source steps, node damping and a wider bias cascode each rescued one point but moved the failure to another input level or to another sample, so the bench is unchanged. A seeded operating point (a sweep through the seven threshold levels, then each AC from that level's node voltages) is the next step. Note also that every solve of this bench needs gmin stepping at every corner.
