@@ -153,7 +153,7 @@ The first pdcurrent run read 131 uA, nearly all from VDD. Its initial condition 
 
 The ss_cold run of convert still stops with a time step too small (entry 26 was the first attempt). Every stop falls 8 to 22 ns after pd release, while the bias lines come up, and most fall 10 to 30 ps after a sampling-clock edge, at a preamplifier, latch or bias-cell HBT. The stop is the simulator's reaction to the analog circuit alone, because it came the same with the co-simulated logic replaced by fixed sources. All runs below are scratch copies of the signoff deck, each from the supply ramp.
 
-- Attempt 2, solver settings under gear: a Newton limit of 50 and of 100 iterations, gmin of 1e-11, a shunt of 1e12 and of 1e11 ohm on every node, abstol of 1e-11 with vntol of 50 uV, and a largest step of 100 ps. Each run stopped between 529 and 542 ns. A reltol of 1e-3 reached 723 ns at ss_cold, but then stopped at tt too, at 804 ns.
+- Attempt 2, solver settings under gear: a Newton limit of 50 and of 100 iterations, gmin of 1e-11, a shunt of 1e12 and of 1e11 ohm on every node, abstol of 1e-11 with vntol of 50 uV, a pivot ratio of 0.01 and of 0.1, and a largest step of 100 ps. Each run stopped between 529 and 555 ns. A reltol of 1e-3 reached 723 ns at ss_cold, but then stopped at tt too, at 804 ns.
 - Attempt 3, trapezoidal integration: ss_cold ran through, with 0 code errors, valid 125.2 ns after pd release and a least line swing of 347.8 mV, but ff_hot then stopped at 533 ns in the bias cell.
 - Attempt 4, the sampling clock as the sum of its first three odd harmonics, which has 35 ps edges and no corners: all three corners stopped near 528 ns, so the stop does not come from the breakpoints at the source's edges.
 
