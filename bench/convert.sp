@@ -101,7 +101,9 @@ Xvalid validb valid vdd 0 sg13g2_inv_1
 * Analysis and figures
 * ---------------------------------------------------------------------------
 .control
-tran 10p $&tstop 0 20p
+* A largest step of 100 ps keeps the quiet part before the clocks start
+* cheap. Under clock the steps are near 10 ps whatever the limit.
+tran 10p $&tstop 0 100p
 
 meas tran trelease when v(pd)=0.6 fall=1
 meas tran tvalid when v(valid)=0.6 rise=1

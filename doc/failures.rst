@@ -163,3 +163,8 @@ The converter cut down to channel 4 alone, with the bias cell, clock buffer, L1 
 ----------------------------------------------------------
 
 In two of the 30 ss_cold mismatch draws (samples 16 and 18) the frontend bench finds no operating point. The sparse solver meets a singular matrix at a latch node (channel 1's master rail, channel 7's slave load), and every fallback fails, the transient operating point included, which ends with every node at NaN. The point itself is sound, because a DC sweep of the input reaches it with V_CE at most 1.46 V and forward V_CB at most 0.18 V, and nodesets taken from that sweep make the plain Newton solve converge at once onto the same point. Nodesets on part of the circuit, a pivot ratio of 0.01, KLU, more iterations, more gmin and source steps, node damping and a wider bias cascode each rescued one point but moved the failure to another input level or to another sample, so the bench is unchanged. A seeded operating point (a sweep through the seven threshold levels, then each AC from that level's node voltages) is the next step. Note also that every solve of this bench needs gmin stepping at every corner.
+
+32. Mismatch runs of convert over their time-out
+------------------------------------------------
+
+In the CI run after entry 31 both mismatch runs of convert were still running after their 30 minutes, and gave no trim figure. Each of the five whole-converter runs took 20 to 30 minutes, depending on the load beside it. With a largest step of 20 ps the 440 ns before the sampling clock starts took about 22,000 time points, a third of the run, although nothing moves there but soar_por and the power-up count. The largest step is now 100 ps. Under the clock the steps stay near 10 ps, and a scratch run at tt gave the same figures as before (0 code errors, wake 125.2 ns, 172.3 mW, 355.7 mV, trim residual 0.027 LSB).
