@@ -157,7 +157,7 @@ The ss_cold run of convert still stops with a time step too small (entry 26 was 
 - Attempt 3, trapezoidal integration: ss_cold ran through, with 0 code errors, valid 125.2 ns after pd release and a least line swing of 347.8 mV, but ff_hot then stopped at 533 ns in the bias cell.
 - Attempt 4, the sampling clock as the sum of its first three odd harmonics, which has 35 ps edges and no corners: all three corners stopped near 528 ns, so the stop does not come from the breakpoints at the source's edges.
 
-The converter cut down to channel 4 alone, with the bias cell, clock buffer, L1 and ladder and the logic as fixed sources, ran to 600 ns at ss_cold without a stop, and so did channels 1 to 4 and channels 4 to 7, while all seven stopped at 535 ns. The bench stays with gear, which runs at tt and ff_hot. The cause is still open. The next step is a smaller bench with the bias cell, the clock buffer and one channel, started from pd release with the clock running.
+The converter cut down to channel 4 alone, with the bias cell, clock buffer, L1 and ladder and the logic as fixed sources, ran to 600 ns at ss_cold without a stop, and so did channels 1 to 4 and channels 4 to 7, while all seven stopped at 535 ns. The bench stays with gear, which runs at tt and ff_hot. The cause is still open. The next step is to add channels back to the four-channel circuit until the stop returns.
 
 31. Frontend samples without an operating point at ss_cold
 ----------------------------------------------------------
