@@ -97,7 +97,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. The CI run of this landing took 52 minutes on 8 cores, beyond the 45 minutes planned. The five whole-converter runs take 22 to 25 minutes each and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. The CI runs of this landing took 40 and 52 minutes on 8 cores, against the 45 minutes planned. The five whole-converter runs take 22 to 25 minutes each and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
