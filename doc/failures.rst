@@ -168,3 +168,8 @@ In two of the 30 ss_cold mismatch draws (samples 16 and 18) the frontend bench f
 ------------------------------------------------
 
 In the CI run after entry 31 both mismatch runs of convert were still running after their 30 minutes, and gave no trim figure. Each of the five whole-converter runs took 20 to 30 minutes, depending on the load beside it. With a largest step of 20 ps the 440 ns before the sampling clock starts took about 22,000 time points, a third of the run, although nothing moves there but soar_por and the power-up count. The largest step is now 100 ps. Under the clock the steps stay near 10 ps, and a scratch run at tt gave the same figures as before (0 code errors, wake 125.2 ns, 172.3 mW, 355.7 mV, trim residual 0.027 LSB).
+
+33. Bias settling at slow and hot
+---------------------------------
+
+At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, and the damping capacitor on the reference's PMOS gate fell from 0.15 pF to 55 fF. The same bench then gave 21.2 ns at that crossing and 14.2 to 20.5 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic).
