@@ -7,7 +7,7 @@ BENCHES = stability frontend headroom latch startup clock por lvlshift linearity
 CORNER  = tt
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all check test typical convert signoff clean
+.PHONY: all check test typical crossings convert signoff clean
 
 all: check build/soar_cal_cosim.vvp build/soar_cal_cells.spice
 
@@ -23,6 +23,33 @@ build/soar_cal_cells.spice: rtl/soar_cal.sv scripts/synth.tcl scripts/cells.tcl
 	tclsh scripts/cells.tcl build/soar_cal_netlist.v $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 	  clk_cal pd por clk_ok $(foreach i,0 1 2 3 4 5 6,dec$(i)) cal \
 	  $(foreach i,$(shell seq 0 34),trim$(i)) valid
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+# Each block's shortest bench at the corners that the ranges allow beyond
+# the three sign-off corners, without mismatch. Run with make -j.
+CROSSING_BENCHES = stability latch startup clock por lvlshift headroom frontend linearity
+CROSSINGS        = slow_cold_high fast_hot_low slow_hot fast_cold passive_fast passive_slow
+slow_cold_high   = $(CONFIG) --corner ss_cold --at vdd=3.465
+fast_hot_low     = $(CONFIG) --corner ff_hot --at vdd=3.135
+slow_hot         = $(CONFIG) --corner ss_cold --at temp=85
+fast_cold        = $(CONFIG) --corner ff_hot --at temp=0
+passive_fast     = crossings/passives.toml --corner ss_passive_bcs
+passive_slow     = crossings/passives.toml --corner ff_passive_wcs
+CROSSING_LOGS    = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -hE '^(row|[a-z]+ [a-z_]+.*: )' $^ | cut -c1-300 > build/crossings/summary.txt
+	@grep -H '^exit' $^ | grep -v 'exit 0$$' || true
+	@cat build/crossings/summary.txt
+
+# A missed row is recorded with the rest, so the exit code goes into the log.
+build/crossings/%.log: build/soar_cal_cosim.vvp
+	@mkdir -p build/crossings
+	signoff sim $($(word 1,$(subst ., ,$*))) $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
 
 # the whole converter at typical
 convert: build/soar_cal_cosim.vvp
