@@ -15,7 +15,7 @@
 XQa1 c1n sp ea1 vss npn13G2 Nx=1 selft=0
 XQa2 c1p sn ea2 vss npn13G2 Nx=1 selft=0
 XRa  ea1 ea2 vss rppd w=1u l=4.23u          $ 1.1 kohm, Gm within 5 % at 150 mV
-XCa  ea1 ea2 cap_cmim w=2.75u l=2.75u       $ 12 fF, zero near 12 GHz
+XCa  ea1 ea2 cap_cmim w=1.2u l=1.2u         $ 2.4 fF, zero near 60 GHz
 XMa1 ea1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u  $ 6 units, 0.3 mA
 XMa2 ea2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
@@ -23,7 +23,7 @@ XMa2 ea2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u
 XQb1 c1p tp eb1 vss npn13G2 Nx=1 selft=0
 XQb2 c1n tn eb2 vss npn13G2 Nx=1 selft=0
 XRb  eb1 eb2 vss rppd w=1u l=4.23u
-XCb  eb1 eb2 cap_cmim w=2.75u l=2.75u
+XCb  eb1 eb2 cap_cmim w=1.2u l=1.2u
 XMb1 eb1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 XMb2 eb2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
@@ -41,13 +41,22 @@ XQ2p k2p c1n e2 vss npn13G2 Nx=1 selft=0
 XQ2n k2n c1p e2 vss npn13G2 Nx=1 selft=0
 XM2  e2 nbias vss vss sg13_hv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=128.4u pd=128.4u  $ 12 units, 0.6 mA
 
-* stage 2 collector clamp
-* The diodes take one VBE off V_CE of the pair. A unit bleed keeps each diode
-* on when its device is cut off, or the off device would see about 2 VBE.
-XQdp y2p y2p k2p vss npn13G2 Nx=1 selft=0
-XQdn y2n y2n k2n vss npn13G2 Nx=1 selft=0
+* stage 2 cascode
+* The cascode holds each stage-2 collector near its base, so the pair's
+* collector-base capacitance sees no voltage gain. That Miller term set a
+* third of the channel's group delay, and its area draw most of the delay
+* spread. The pair then sits near one VBE of V_CE and the cascode takes the
+* rest. A unit bleed keeps each cascode on when its device is cut off.
+XQcp y2p vb k2p vss npn13G2 Nx=1 selft=0
+XQcn y2n vb k2n vss npn13G2 Nx=1 selft=0
 XMbp k2p nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=10.7u pd=10.7u  $ 1 unit bleed
 XMbn k2n nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=10.7u pd=10.7u
+
+* cascode base, 0.5 V below vcc
+* The drop is a unit current on rppd, so it tracks VBE like every sink.
+XRvb vcc vb vss rppd w=0.5u l=19.5u         $ 10 kohm x 50 uA
+XMvb vb nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=10.7u pd=10.7u  $ 1 unit
+XCvb vcc vb cap_cmim w=10u l=10u            $ 0.15 pF, holds vb at RF
 
 * stage 2 loads
 XR2c vcc y2c vss rppd w=4u l=2.31u          $ 150 ohm, lowers the off device V_CE

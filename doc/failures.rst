@@ -173,3 +173,10 @@ In the CI run after entry 31 both mismatch runs of convert were still running af
 ---------------------------------
 
 At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, and the damping capacitor on the reference's PMOS gate fell from 0.15 pF to 55 fF. The same bench then gave 21.2 ns at that crossing and 14.2 to 20.5 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic).
+
+34. Group-delay spread, attempt 2: the stage-2 Miller term
+-----------------------------------------------------------
+
+A sensitivity run on channel 4 alone at tt (schematic, each HBT's area raised by 10 %, one at a time, with the input moved back to balance) showed where the spread came from. Each stage-2 device added 0.72 ps of delay, each quad device 0.12 ps, the latch's master data pair 0.05 ps, and every other HBT less than 0.02 ps. A 1 % change of any sink's current moved the delay by at most 0.03 ps. The stage-2 pair's collector-base capacitance saw the stage's voltage gain of about 7 at the stage-1 collectors (850 ohm), so its area draw of 10 % sigma gave about 1 ps sigma of delay on its own. A cascode now holds each stage-2 collector one VBE below a base at 0.5 V under vcc, in place of the diode clamps. In the same run the channel's delay fell from 30.2 to 20.0 ps and the stage-2 term from 0.72 to 0.26 ps, which puts the estimated delay sigma near 0.5 ps. The faster stage 2 raised the stability bench's peaking to 2.5 dB, so the capacitors across the quad's degeneration fell from 12 fF to 2.4 fF, which gives 0.58 to 0.77 dB over the three corners. Without mismatch, frontend then gave 13.5 GHz at tt, 8.9 GHz at ss_cold and 11.7 GHz at ff_hot.
+
+The cascode also removes the stage-2 V_CE fault at the supply and temperature crossings. The headroom bench without mismatch gave at most 1.453 V of V_CE and 0.295 V of forward V_CB over all twelve combinations of 0 and 85 C with 3.135 and 3.465 V at the three process corners, where the pair had reached 1.548 V before.
