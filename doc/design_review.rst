@@ -4,7 +4,7 @@ Design review
 1. Result
 ---------
 
-The architecture was reviewed twice before design work, from the specification and the plan alone. The table below keeps each finding with its fix and the run that covers it.
+The architecture was reviewed twice before design work, from the specification and the plan alone, then again after the first cut and after the plan was revised. The table below keeps each finding with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +110,63 @@ The architecture was reviewed twice before design work, from the specification a
      - 0.5 mA into 500 ohm is exactly the 250 mV limit before rppd spread.
      - 600 ohm loads for 300 mV.
      - latch out_swing_mv at every corner
+   * - DR20
+     - major
+     - frontend held each channel at its nominal threshold with its trim at mid-code, so a channel sat off balance by its own offset, which lowers its delay by about 4 ps at 50 mV.
+     - frontend trims every channel by the SAR in cal mode first, holds the codes, and takes each AC at the nominal threshold. The stage-2 cascode then cut the delay's sensitivity to HBT area.
+     - frontend gd_spread_ps over 30 samples at every corner
+   * - DR21
+     - major
+     - The stage-2 pair reached 1.548 V of V_CE at ff, 0 C, 3.465 V, a combination that no sign-off corner holds.
+     - Stage-2 cascode. hbt_vce and hbt_vcb hold at every combination of 0 and 85 C with 3.135 and 3.465 V.
+     - headroom at twelve combinations in CI
+   * - DR22
+     - critical
+     - CI used 270 CPU-minutes, over 120 minutes on two cores.
+     - Budgets a bench, .ci/run prints its CPU total.
+     - .ci/run CPU total at each landing
+   * - DR23
+     - major
+     - In power-down and just after release the latch's master clock device sat 0.54 to 0.65 V into forward V_BC at ss_cold.
+     - Power-down levels of the clock path held within the 0.3 V rule, headroom's power-down case through soar_clkbuf.
+     - headroom power-down case, convert at ss_cold
+   * - DR24
+     - minor
+     - trim_range gave the mean reach, which hides an asymmetric DAC.
+     - The smaller of the up and down reach about the untrimmed threshold.
+     - linearity trim_range_mv over 30 samples
+   * - DR25
+     - minor
+     - linearity read decisions at the preamplifier, so the latch's offset was neither trimmed nor measured.
+     - Static decisions are read at the master latch with the master tracking.
+     - linearity inl_lsb, frontend trim
+   * - DR26
+     - minor
+     - bias_settle gave 28.04 ns at ss, 85 C against 28 ns.
+     - Faster ladder top mirror and a smaller damping capacitor in soar_bias (21.2 ns there).
+     - make crossings
+   * - DR27
+     - critical
+     - The bench budgets did not add up to the CI cap.
+     - Budget table adds up to 119 CPU-minutes now and 189 with the rest.
+     - .ci/run CPU total at each landing
+   * - DR28
+     - major
+     - The crossings ran only the short block benches, and no crossing of trim_range was run.
+     - make crossings runs frontend and linearity too, and crossings/passives.toml adds passives against transistors.
+     - make crossings
+   * - DR29
+     - major
+     - Capacitance-only extraction cannot see route resistance on the shared L1 lines.
+     - Route test on the layout script's point lists, within 2 % in squares.
+     - not built yet, comes with the drawn core
+   * - DR30
+     - major
+     - A model bench built from separate analyses would take 60 to 90 s a run against 30 s.
+     - One sweep for all seven thresholds, few AC points, one latch for regeneration.
+     - not built yet, comes with the model
+   * - DR31
+     - major
+     - Once the core is drawn, a patch to soar_l2 or soar_preamp no longer reaches the simulated netlist.
+     - Circuit faults go into blocks that stay schematic.
+     - not built yet, comes with the faults
