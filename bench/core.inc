@@ -29,9 +29,11 @@ Rsn    in vinn 50
 Xl1    vinp vinn vcm l1p l1n vcc vss nbias soar_l1
 Xlad   vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 vcc vss nbias soar_ladder
 
-* latch clock held at level 2, VCC - 2 VBE from a diode stack
-XQk1   vcc vcc k1 vss npn13G2 Nx=1 selft=0
-XQk2   k1 k1 clkc vss npn13G2 Nx=1 selft=0
-XMk    clkc nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=96u pd=96u
-Vclkp  clkp clkc dc 0.075
-Vclkn  clkn clkc dc -0.075
+* latch clock from soar_clkbuf, held by a static CML source
+* Each side sits at vcc or 0.4 V below it through 50 ohm, as in the clock
+* bench. clkp is high, so the master tracks and the slave holds.
+Vcksp  cksp vcc dc 0
+Vcksn  cksn vcc dc -0.4
+Rcksp  cksp ckp 50
+Rcksn  cksn ckn 50
+Xclk   ckp ckn clkp clkn okp okn pd vcc vss nbias soar_clkbuf

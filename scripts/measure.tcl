@@ -80,20 +80,33 @@ proc measure::figures {text} {
 }
 
 # Junction voltages of every HBT from ngspice's "show q : vbe vbc" tables.
-# V_CE is vbe - vbc, and a forward V_CB is a positive vbc.
+# V_CE is vbe - vbc, and a forward V_CB is a positive vbc. A line "case TEXT"
+# names the tables that follow it, and a named case without a table fails.
 proc measure::hbt_limits {text} {
     set names {}
     set tables 0
+    set cases 0
+    set case ""
+    set case_tables 0
     set max_vce -1e9
     set max_vcb -1e9
     set vbe {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
+            case {
+                if {$cases > 0 && $case_tables == 0} {
+                    error "hbt_limits: case '$case' has no table"
+                }
+                set case [string trim [string range [string trim $line] 4 end]]
+                set case_tables 0
+                incr cases
+            }
             device {
                 set names [lrange $words 1 end]
                 set vbe {}
                 incr tables
+                incr case_tables
             }
             vbe {
                 set vbe [lrange $words 1 end]
@@ -109,17 +122,29 @@ proc measure::hbt_limits {text} {
                 foreach name $names be $vbe bc $vbc {
                     measure::number $be "hbt_limits $name vbe"
                     measure::number $bc "hbt_limits $name vbc"
-                    if {$be - $bc > $max_vce} { set max_vce [expr {$be - $bc}]; set vce_at $name }
-                    if {$bc > $max_vcb} { set max_vcb $bc; set vcb_at $name }
+                    if {$be - $bc > $max_vce} {
+                        set max_vce [expr {$be - $bc}]
+                        set vce_at $name
+                        set vce_case $case
+                    }
+                    if {$bc > $max_vcb} {
+                        set max_vcb $bc
+                        set vcb_at $name
+                        set vcb_case $case
+                    }
                 }
                 set vbe {}
             }
         }
     }
+    if {$cases > 0 && $case_tables == 0} {
+        error "hbt_limits: case '$case' has no table"
+    }
     if {$tables == 0 || ![info exists vce_at]} {
         error "hbt_limits: no HBT table found"
     }
-    return [dict create max_vce $max_vce max_vcb $max_vcb vce_at $vce_at vcb_at $vcb_at tables $tables]
+    return [dict create max_vce $max_vce max_vcb $max_vcb vce_at $vce_at vcb_at $vcb_at \
+        vce_case $vce_case vcb_case $vcb_case tables $tables cases $cases]
 }
 
 # ---------------------------------------------------------------------------
@@ -330,6 +355,46 @@ proc measure::missing_codes {words} {
         if {![dict exists $seen $code]} { incr missing }
     }
     return $missing
+}
+
+# Samples split into the ramp (tramp0 to tramp1) and the sine (from 1 ns
+# after tsine). Edges are in s, the window times in ns. A deck without the
+# sine gives an empty tsine and must stop within 10 ns of the ramp's end, so
+# that a lost tsine cannot drop the sine unseen.
+proc measure::windows {edges inputs words tramp0 tramp1 tsine} {
+    if {[llength $edges] != [llength $inputs] || [llength $edges] != [llength $words]} {
+        error "windows: [llength $edges] edges for [llength $inputs] inputs and [llength $words] codes"
+    }
+    foreach value [list $tramp0 $tramp1] { measure::number $value windows }
+    if {$tramp1 <= $tramp0} {
+        error "windows: ramp ends at $tramp1 ns, before its start at $tramp0 ns"
+    }
+    if {$tsine ne ""} {
+        measure::number $tsine windows
+        if {$tsine < $tramp1} {
+            error "windows: sine starts at $tsine ns, within the ramp"
+        }
+    }
+    set result [dict create ramp_inputs {} ramp_words {} sine_inputs {} sine_words {}]
+    foreach edge $edges input $inputs bits $words {
+        set ns [expr {1e9 * [measure::number $edge windows]}]
+        if {$ns >= $tramp0 && $ns <= $tramp1} {
+            dict lappend result ramp_inputs $input
+            dict lappend result ramp_words $bits
+        } elseif {$tsine eq "" && $ns > $tramp1 + 10} {
+            error "windows: samples run on to [format %.1f $ns] ns with no sine"
+        } elseif {$tsine ne "" && $ns >= $tsine + 1} {
+            dict lappend result sine_inputs $input
+            dict lappend result sine_words $bits
+        }
+    }
+    if {[llength [dict get $result ramp_words]] == 0} {
+        error "windows: no sample on the ramp"
+    }
+    if {$tsine ne "" && [llength [dict get $result sine_words]] == 0} {
+        error "windows: no sample on the sine"
+    }
+    return $result
 }
 
 # Transition level of each channel on a rising ramp, midway between the last

@@ -63,6 +63,35 @@ set swapped {
 }
 harness::check hbt_vce_swapped {dict get [measure::hbt_limits $swapped] vce_at} q.xq1.qnpn13g2
 
+# cases name the tables that follow them, worst in either order
+set cases {
+case clock high
+     device        q.xq2.qnpn13g2        q.xq1.qnpn13g2
+        vbe              0.825396               0.83141
+        vbc              -0.604960              -0.27984
+case power-down
+     device        q.xq3.qnpn13g2
+        vbe              0.80
+        vbc              0.12
+}
+harness::check hbt_vce_case   {dict get [measure::hbt_limits $cases] vce_case} {clock high}
+harness::check hbt_vcb_case   {dict get [measure::hbt_limits $cases] vcb_case} power-down
+harness::check hbt_cases      {dict get [measure::hbt_limits $cases] cases} 2
+set reversed {
+case clock low
+     device        q.xq3.qnpn13g2
+        vbe              0.80
+        vbc              0.12
+case power-down
+     device        q.xq2.qnpn13g2
+        vbe              0.825396
+        vbc              -0.604960
+}
+harness::check hbt_vce_case_last  {dict get [measure::hbt_limits $reversed] vce_case} power-down
+harness::check hbt_vcb_case_first {dict get [measure::hbt_limits $reversed] vcb_case} {clock low}
+harness::fails hbt_case_empty     {measure::hbt_limits "case clock high\ncase power-down\n$show"}
+harness::fails hbt_case_last_empty {measure::hbt_limits "$cases\ncase clock low\n"}
+
 harness::fails hbt_empty   {measure::hbt_limits "no tables here"}
 harness::fails hbt_garbled {measure::hbt_limits [string map {0.12 abc} $show]}
 harness::fails hbt_short   {measure::hbt_limits [string map {"-0.27984" ""} $show]}
