@@ -12,9 +12,15 @@ SOAR convert: whole converter from power-up through calibration to codes
 * Time line
 * ---------------------------------------------------------------------------
 * Supplies ramp from zero in 20 ns. soar_por releases about 0.4 us later,
-* and the shortened power-up count ends before pd is released. The sampling
-* clock starts 80 ns ahead of pd release, which keeps the quiet part cheap.
-.param tclock = 440n
+* and the shortened power-up count ends before pd is released. Both clocks
+* start late, because each of their edges costs tens of time points. clk_cal
+* starts before soar_por releases at each corner (387 to 420 ns). Should a
+* mismatch draw release it earlier, the 16-cycle count still ends well before
+* pd release. The sampling clock starts 10 ns ahead of pd release, while its
+* buffer and the clk_ok detector are still unbiased. Both clocks keep the
+* phase of an earlier start.
+.param tcal   = 361n
+.param tclock = 510n
 .param tpd    = 520n
 .param tramp0 = 660n
 .param tramp1 = 785n
@@ -24,9 +30,10 @@ SOAR convert: whole converter from power-up through calibration to codes
 .param asine  = 0.19
 
 * The analog truncation tolerance is kept for the bridges, which ngspice
-* would otherwise cut to 1, at about half the run time. The sparse solver
-* is kept, as in every other bench.
-.option xtrtol=7
+* would otherwise cut to 1, at about half the run time. Do not raise it,
+* because 14 stopped the tt run in the sine with a time step too small.
+* KLU saves about a sixth of the run against the sparse solver.
+.option xtrtol=7 klu
 .csparam tpd    = {tpd}
 .csparam tramp0 = {tramp0}
 .csparam tramp1 = {tramp1}
@@ -43,7 +50,7 @@ Vdrv   vdrv 0 pwl(0 0 10n {vdig})
 * ---------------------------------------------------------------------------
 * Logic inputs from kit gates on their own supply
 * ---------------------------------------------------------------------------
-Vclk   clk_s 0 pulse(0 {vdig} 1n 100p 100p 1.9n 4n)
+Vclk   clk_s 0 pulse(0 {vdig} {tcal} 100p 100p 1.9n 4n)
 Xclk   clk_cal clk_s vdrv 0 sg13g2_buf_4
 Vpd    pd_s  0 pwl(0 {vdig} {tpd} {vdig} {tpd+100p} 0)
 Xpd    pd pd_s vdrv 0 sg13g2_buf_4
@@ -94,6 +101,7 @@ Cdn6   dn6 0 150f
 Xvalid validb valid vdd 0 sg13g2_inv_1
 
 .save v(vinp) v(vinn) v(clkp) v(clkn) v(pd) v(valid) v(vcc) v(vdd) i(vcc) i(vdd)
+.save v(xadc.por) v(xadc.clk_ok)
 .save v(dp0) v(dn0) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5) v(dp6) v(dn6)
 .save v(xadc.trim0) v(xadc.trim1) v(xadc.trim2) v(xadc.trim3) v(xadc.trim4) v(xadc.trim5) v(xadc.trim6) v(xadc.trim7) v(xadc.trim8) v(xadc.trim9) v(xadc.trim10) v(xadc.trim11) v(xadc.trim12) v(xadc.trim13) v(xadc.trim14) v(xadc.trim15) v(xadc.trim16) v(xadc.trim17) v(xadc.trim18) v(xadc.trim19) v(xadc.trim20) v(xadc.trim21) v(xadc.trim22) v(xadc.trim23) v(xadc.trim24) v(xadc.trim25) v(xadc.trim26) v(xadc.trim27) v(xadc.trim28) v(xadc.trim29) v(xadc.trim30) v(xadc.trim31) v(xadc.trim32) v(xadc.trim33) v(xadc.trim34)
 
@@ -101,14 +109,22 @@ Xvalid validb valid vdd 0 sg13g2_inv_1
 * Analysis and figures
 * ---------------------------------------------------------------------------
 .control
-* A largest step of 100 ps keeps the quiet part before the clocks start
-* cheap. Under clock the steps are near 10 ps whatever the limit.
-tran 10p $&tstop 0 100p
+* Under the clocks the steps stay near 10 ps whatever the limit, so the
+* largest step only sets the cost of the quiet part.
+tran 10p $&tstop 0 1n
 
+meas tran tpor when v(xadc.por)=0.6 fall=1
 meas tran trelease when v(pd)=0.6 fall=1
 meas tran tvalid when v(valid)=0.6 rise=1
+let por_ns = tpor*1e9
 let wake_ns = (tvalid - trelease)*1e9
+echo "por_ns = $&por_ns"
 echo "wake_ns = $&wake_ns"
+
+* clk_ok from the start of the search to valid
+let tsearch = trelease + 40n
+meas tran clkok_min_v min v(xadc.clk_ok) from=$&tsearch to=$&tvalid
+echo "clkok_min_v = $&clkok_min_v"
 
 * trim codes, channel 1 first, read 10 ns after valid
 let tread = tvalid + 10n

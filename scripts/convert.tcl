@@ -9,11 +9,17 @@ source [file join [file dirname [info script]] measure.tcl]
 set read_delay 0.45e-9
 
 set figures [measure::figures [measure::run_log]]
-foreach name {tvalid_ns tramp0_ns tramp1_ns tsine_ns} {
+foreach name {tvalid_ns tramp0_ns tramp1_ns} {
     if {![dict exists $figures $name]} {
         error "convert: $name is missing from the run log"
     }
     set $name [measure::number [lindex [dict get $figures $name] end] $name]
+}
+
+# The mismatch deck stops after the ramp and prints no tsine_ns.
+set tsine_ns {}
+if {[dict exists $figures tsine_ns]} {
+    set tsine_ns [measure::number [lindex [dict get $figures tsine_ns] end] tsine_ns]
 }
 set table [measure::table [file join $env(SIGNOFF_DIR) convert.dat]]
 set times [dict get $table time]
@@ -51,25 +57,20 @@ for {set k 0} {$k < 7} {incr k} {
 }
 
 # ramp and sine windows
-set ramp_inputs {}
-set ramp_words {}
-set sine_inputs {}
-set sine_words {}
-foreach edge $edges input $inputs bits $words {
-    if {$edge >= $tramp0_ns * 1e-9 && $edge <= $tramp1_ns * 1e-9} {
-        lappend ramp_inputs $input
-        lappend ramp_words $bits
-    } elseif {$edge >= ($tsine_ns + 1) * 1e-9} {
-        lappend sine_inputs $input
-        lappend sine_words $bits
-    }
-}
+set windows [measure::windows $edges $inputs $words $tramp0_ns $tramp1_ns $tsine_ns]
+set ramp_inputs [dict get $windows ramp_inputs]
+set ramp_words  [dict get $windows ramp_words]
 set ramp_errors [measure::code_errors $ramp_inputs $ramp_words]
-set sine_errors [measure::code_errors $sine_inputs $sine_words]
 set missing [measure::missing_codes $ramp_words]
 puts "ramp: [llength $ramp_words] samples, $ramp_errors code errors, $missing codes missing"
-puts "sine: [llength $sine_words] samples, $sine_errors code errors"
-puts "code_errors = [expr {$ramp_errors + $sine_errors + $missing}]"
+set errors [expr {$ramp_errors + $missing}]
+if {$tsine_ns ne ""} {
+    set sine_words [dict get $windows sine_words]
+    set sine_errors [measure::code_errors [dict get $windows sine_inputs] $sine_words]
+    puts "sine: [llength $sine_words] samples, $sine_errors code errors"
+    incr errors $sine_errors
+}
+puts "code_errors = $errors"
 puts [format "out_swing_mv = %.1f" $least]
 
 # transitions on the ramp against the end-point line
