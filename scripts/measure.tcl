@@ -177,6 +177,50 @@ proc measure::channels {figures} {
         gd_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
 }
 
+# Frequency in Hz at which a gain first falls to 1/sqrt(2) of its value at
+# the first frequency, by linear interpolation between points.
+proc measure::bandwidth {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $gains] < 2} {
+        error "bandwidth: [llength $frequencies] frequencies for [llength $gains] gains"
+    }
+    foreach value [concat $frequencies $gains] { measure::number $value bandwidth }
+    set reference [lindex $gains 0]
+    if {$reference <= 0} {
+        error "bandwidth: no gain at the first frequency"
+    }
+    set level [expr {$reference / sqrt(2.0)}]
+    set found [measure::crossings $frequencies $gains $level fall]
+    if {[llength $found] == 0} {
+        error "bandwidth: the gain stays above -3 dB up to [lindex $frequencies end] Hz"
+    }
+    return [lindex $found 0]
+}
+
+# Group delay in s at a frequency of the sweep, from the slope of the
+# phase in radians through its neighbours (three-point derivative, exact
+# for a parabola on an uneven grid).
+proc measure::group_delay {frequencies phases at} {
+    if {[llength $frequencies] != [llength $phases]} {
+        error "group_delay: [llength $frequencies] frequencies for [llength $phases] phases"
+    }
+    foreach value [concat $frequencies $phases] { measure::number $value group_delay }
+    set index -1
+    set i 0
+    foreach frequency $frequencies {
+        if {abs($frequency - $at) <= 1e-6 * $at} { set index $i }
+        incr i
+    }
+    if {$index < 1 || $index >= [llength $frequencies] - 1} {
+        error "group_delay: $at Hz is not inside the sweep"
+    }
+    lassign [lrange $frequencies $index-1 $index+1] f0 f1 f2
+    lassign [lrange $phases $index-1 $index+1] p0 p1 p2
+    set slope [expr {$p0 * ($f1 - $f2) / (($f0 - $f1) * ($f0 - $f2))
+        + $p1 * (2.0 * $f1 - $f0 - $f2) / (($f1 - $f0) * ($f1 - $f2))
+        + $p2 * ($f1 - $f0) / (($f2 - $f0) * ($f2 - $f1))}]
+    return [expr {-$slope / (2.0 * acos(-1.0))}]
+}
+
 # ---------------------------------------------------------------------------
 # Sink droop
 # ---------------------------------------------------------------------------

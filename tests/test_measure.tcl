@@ -202,3 +202,35 @@ harness::near residual_ch3    {dict get [measure::endpoint [measure::transitions
 harness::near residual_ch5    {dict get [measure::endpoint [measure::transitions $ramp [ramp_words $ramp {0 0 0 0 -9 0 0}]]] inl_lsb} 0.18 1e-9
 harness::fails transition_none {measure::transitions $ramp [ramp_words $ramp {0 0 0 0 0 0 300}]}
 harness::fails transition_falling {measure::transitions [lreverse $ramp] [lreverse [ramp_words $ramp $offsets]]}
+
+# bandwidth and group delay of a single pole at 8 GHz, 1 GHz on the grid
+proc pole_table {pole points_per_decade} {
+    set frequencies {}
+    set gains {}
+    set phases {}
+    for {set i 0} {$i <= 3 * $points_per_decade} {incr i} {
+        set f [expr {1e8 * pow(10.0, double($i) / $points_per_decade)}]
+        lappend frequencies $f
+        lappend gains [expr {2.8 / sqrt(1.0 + ($f / $pole) ** 2)}]
+        lappend phases [expr {-atan($f / $pole)}]
+    }
+    return [list $frequencies $gains $phases]
+}
+lassign [pole_table 8e9 80] frequencies gains phases
+harness::near  bandwidth_pole    {measure::bandwidth $frequencies $gains} 8.0e9 0.01e9
+harness::near  delay_pole        {measure::group_delay $frequencies $phases 1e9} [expr {1.0 / (2 * acos(-1) * 8e9) / (1 + (1.0 / 8) ** 2)}] 0.01e-12
+lassign [pole_table 4e9 20] frequencies gains phases
+harness::near  bandwidth_pole_4  {measure::bandwidth $frequencies $gains} 4.0e9 0.05e9
+harness::near  delay_pole_4      {measure::group_delay $frequencies $phases 1e9} [expr {1.0 / (2 * acos(-1) * 4e9) / (1 + (1.0 / 4) ** 2)}] 0.05e-12
+
+# a phase that falls more steeply is a longer delay, and one that rises is
+# a negative delay
+harness::near  delay_parabola    {measure::group_delay {0.9e9 1e9 1.2e9} {-1.0 -2.0 -5.0} 1e9} [expr {(35e-9 / 3.0) / (2 * acos(-1))}] 1e-15
+harness::near  delay_rising      {measure::group_delay {0.9e9 1e9 1.1e9} {0.0 0.1 0.2} 1e9} [expr {-1e-9 / (2 * acos(-1))}] 1e-15
+
+harness::fails bandwidth_flat    {measure::bandwidth {1e8 1e9 1e10} {1.0 0.9 0.8}}
+harness::fails bandwidth_zero    {measure::bandwidth {1e8 1e9 1e10} {0.0 0.0 0.0}}
+harness::fails bandwidth_garbled {measure::bandwidth {1e8 1e9 1e10} {1.0 x 0.1}}
+harness::fails delay_off_grid    {measure::group_delay {0.9e9 1.1e9 1.2e9} {0 -1 -2} 1e9}
+harness::fails delay_at_edge     {measure::group_delay {1e9 1.1e9 1.2e9} {0 -1 -2} 1e9}
+harness::fails delay_short       {measure::group_delay {0.9e9 1e9 1.1e9} {0 -1} 1e9}
