@@ -180,3 +180,32 @@ At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup be
 A sensitivity run on channel 4 alone at tt (schematic, each HBT's area raised by 10 %, one at a time, with the input moved back to balance) showed where the spread came from. Each stage-2 device added 0.72 ps of delay, each quad device 0.12 ps, the latch's master data pair 0.05 ps, and every other HBT less than 0.02 ps. A 1 % change of any sink's current moved the delay by at most 0.03 ps. The stage-2 pair's collector-base capacitance saw the stage's voltage gain of about 7 at the stage-1 collectors (850 ohm), so its area draw of 10 % sigma gave about 1 ps sigma of delay on its own. A cascode now holds each stage-2 collector one VBE below a base at 0.5 V under vcc, in place of the diode clamps. In the same run the channel's delay fell from 30.2 to 20.0 ps and the stage-2 term from 0.72 to 0.26 ps, which puts the estimated delay sigma near 0.5 ps. The faster stage 2 raised the stability bench's peaking to 2.5 dB, so the capacitors across the quad's degeneration fell from 12 fF to 2.4 fF, which gives 0.58 to 0.77 dB over the three corners. Without mismatch, frontend then gave 13.5 GHz at tt, 8.9 GHz at ss_cold and 11.7 GHz at ff_hot.
 
 The cascode also removes the stage-2 V_CE fault at the supply and temperature crossings. The headroom bench without mismatch gave at most 1.453 V of V_CE and 0.295 V of forward V_CB over all twelve combinations of 0 and 85 C with 3.135 and 3.465 V at the three process corners, where the pair had reached 1.548 V before.
+
+35. Whole-converter run time
+----------------------------
+
+convert took 17 CPU-minutes at tt and its mismatch runs about 26, against budgets of 10 and 8 (SOAR architecture, section 8). Four changes brought a run at tt to 605 s and at ff_hot to 588 s, with the figures unchanged at their printed precision. The sampling clock now starts 10 ns before pd release and clk_cal at 361 ns, since the clock buffer is unbiased in power-down and each clk_cal edge cost about 30 time points. The largest step rose to 1 ns for the quiet part. KLU replaced the sparse solver (20.1 against 24.3 ms a point). Each trim bit now leaves the co-simulated logic through one kit inverter, and each input line carries one as its load, in place of a buffer of 48 transistors. mismatch has its own deck without the sine and takes 537 s a sample, still 12 % over its budget. A truncation tolerance of 14 brought it near 8 minutes, but the same setting made convert at tt stop at 814.8 ns, so the tolerance stays at 7. Under the clock the runs still take 93 to 104 time points a nanosecond. The gates also moved the mismatch draw of every later device, so the two mismatch samples now give trim spreads of 9 and 15 steps in place of 14 and 10.
+
+36. Static benches over their budgets
+-------------------------------------
+
+frontend was rebuilt as a command bench that trims every channel first, as soar_cal does, and then takes each channel's AC at its nominal threshold. It takes 30 to 46 CPU-seconds a run against 15. A linearity bench with decisions at the master latch and the reach about the untrimmed threshold was built beside it but not adopted: it took 30 s at tt and about 71 s a sample at ss_cold, against 18, and ss_cold samples 8 and 15 found no operating point for three of their five sweeps. The cost is the lone operating point of the whole bank, 312 to 414 Newton iterations under gmin stepping, or 1.2 to 1.5 s each, because every slave latch is bistable. These were tried at tt and none met the budget:
+
+- Nodesets on all 1178 nodes converge in 12 iterations, but still cost 1.44 s, because ngspice rescans every equation for each nodeset. Smaller sets did not converge.
+- One DC sweep paused for each trim change kept its solution across the change, but each return to the sweep's start fell back to gmin stepping (32.9 s a run).
+- A quasi-static transient ramp found the thresholds within 0.06 mV in 3.2 s, but every change of code or cal mode stopped on a time step too small, unless backward Euler was used, which took 20 s.
+- An operating point with the clock at zero differential puts every slave in a known state, but needed 3200 to 3900 iterations.
+
+The benches need the bistable slave and the trim switching to stop sending the DC solver into gmin stepping, which is a change of bench structure still to be found. linearity keeps its earlier form, so DR24 and DR25 stay open.
+
+37. Clock path in power-down
+----------------------------
+
+In power-down the level-2 clock floated one leakage VBE below vcc and put each latch's master clock device up to 0.65 V into forward V_BC at ss_cold. soar_clkbuf now holds both outputs about two VBE below vcc in power-down with a long-gate NMOS on each (1.2 to 1.9 uA), and its CML loads return to the rail alone, since with the upper arms in place the hold reached only vcc - 0.70 V. The master clock device now sits at -0.60 V of V_BC in power-down at ss_cold. The running clock is 117 mV lower than the ideal diode stack that the benches used before, and every bench that includes the static clock now gets it from soar_clkbuf. Power-down current rose from 4.12 to 6.96 uA at ff_hot.
+
+A scratch wake-up transient at ss_cold (bias, clock buffer and seven channels, schematic) then showed a new fault. About 5.5 ns after release the latch clock devices reach 1.88 to 1.90 V of V_CE for about 0.4 ns, against 1.37 to 1.42 V before, because the latch tails reach their running level before the hold and data collectors come down from near vcc. The master data pair reaches 1.6 V in the same window, before and after the change. This is open and needs a change in soar_latch.
+
+38. Headroom bench time
+-----------------------
+
+headroom now steps both clock phases and the five input levels in one transient, stopping at each settled point for its junction table, and reads the droop currents at three of those points. It takes about 16 CPU-seconds at tt and 28 to 31 s at ss, 0 C, 3.465 V, against 30 s. The rest is the power-down operating point, which at ss_cold fails every stepping method and falls back to ngspice's transient operating point (15 to 19 s). Nodesets on the latch and bias nodes made that point fail outright, and a DC sweep of pd into power-down failed at its first point.
