@@ -209,3 +209,8 @@ A scratch wake-up transient at ss_cold (bias, clock buffer and seven channels, s
 -----------------------
 
 headroom now steps both clock phases and the five input levels in one transient, stopping at each settled point for its junction table, and reads the droop currents at three of those points. It takes about 16 CPU-seconds at tt and 28 to 31 s at ss, 0 C, 3.465 V, against 30 s. The rest is the power-down operating point, which at ss_cold fails every stepping method and falls back to ngspice's transient operating point (15 to 19 s). Nodesets on the latch and bias nodes made that point fail outright, and a DC sweep of pd into power-down failed at its first point.
+
+39. Peaking at fast and cold
+----------------------------
+
+In `make crossings` the stability bench gave 1.16 dB of peaking at ff, 0 C and 3.465 V against 1 dB, with the 2.4 fF capacitors across the quad's degeneration. In scratch runs 1.7 fF gave 1.04 dB, 1.1 fF gave 0.94 dB, and no capacitor gave 0.76 dB there, 0.41 dB at tt and 8.23 GHz of least bandwidth at ss_cold without mismatch. The change has not been run through the other benches yet, so it is not in the netlist and the case stays open.

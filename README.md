@@ -19,9 +19,9 @@ The table lists each row of the specification with its worst figure over the thr
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| bandwidth | at least 5 GHz | 7.48 GHz (ss_cold) | frontend | met |
-| group_delay_spread | at most 5 ps, 30 samples | 7.17 ps (ss_cold) | frontend | pending, missed |
-| stability | at most 1.0 dB | 0.50 dB (tt) | stability | met |
+| bandwidth | at least 5 GHz | 8.91 GHz (ss_cold) | frontend | met |
+| group_delay_spread | at most 5 ps, 30 samples | 3.07 ps (ss_cold) | frontend | met |
+| stability | at most 1.0 dB | 0.77 dB (tt) | stability | met |
 | headroom | at most 5 % | 3.14 % (ss_cold) | headroom | met |
 | transition_error | at most 0.2 LSB, 30 samples | 0.069 LSB (ss_cold) | linearity | met |
 | offset_before_trim | reported | 51.0 mV worst | linearity | reported |
@@ -31,7 +31,7 @@ The table lists each row of the specification with its worst figure over the thr
 | conversion | 0 code errors | 0 at tt and ff_hot, no figure at ss_cold | convert | pending |
 | wake_up | at most 150 ns | 125.2 ns (tt, ff_hot), no figure at ss_cold | convert | pending |
 | active_power | at most 200 mW at tt | 172.3 mW | convert | met |
-| power_down_current | at most 20 uA at ff_hot | 4.12 uA | pdcurrent | met |
+| power_down_current | at most 20 uA at ff_hot | 6.96 uA | pdcurrent | met |
 | bias_startup | at most 150 ns | 7.7 ns (ss_cold) | startup | met |
 | model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | none | model, not built | pending |
 | logic_reset | no unknown output | 0 | logic | met |
@@ -42,12 +42,12 @@ The project's own rows are held at every corner unless a sample count is given.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| hbt_vce | at most 1.5 V | 1.471 V (tt) | headroom |
-| hbt_vcb | at most 0.3 V forward | 0.254 V (ff_hot) | headroom |
+| hbt_vce | at most 1.5 V, at 0 and 85 C with 3.135 and 3.465 V | 1.454 V (ff, 0 C, 3.465 V) | headroom |
+| hbt_vcb | at most 0.3 V forward, at 0 and 85 C with 3.135 and 3.465 V | 0.297 V (ff, 0 C, 3.465 V) | headroom |
 | latch_swing | at least 250 mV | 334 mV (ff_hot) | latch |
 | latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
 | c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
-| bias_settle | at most 28 ns | 23.0 ns (ss_cold) | startup |
+| bias_settle | at most 28 ns | 17.6 ns (ff_hot) | startup |
 | trim_range | at least 45 mV, 30 samples | 46.7 mV (ff_hot) | linearity |
 | clock_swing | at least 250 mV | 295 mV (ff_hot) | clock |
 | clkok_running, clkok_drop | clk_ok high when running, low within 10 ns | 1, 3.26 ns (ss_cold) | clock |
@@ -61,6 +61,21 @@ The project's own rows are held at every corner unless a sample count is given.
 | trim_spread | at least 6 steps, 2 samples at tt | 10 and 14 | mismatch |
 
 The whole-converter bench, convert, runs the converter from a supply ramp with the calibration logic co-simulated in Icarus behind kit standard cells. In it the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is covered by the logic's own Icarus test. Its power figure does not contain the co-simulated logic's own power. pdcurrent holds the macro in power-down with both clocks running and the whole of soar_cal as kit standard cells in transistors, synthesised by Yosys at build time, with the power-up count taken as ended by an initial condition on its done flop.
+
+## Crossings
+
+`make -j 3 crossings` runs each block's shortest bench without mismatch at six corners beyond the three of sign-off: ss at 0 C and 3.465 V, ff at 85 C and 3.135 V, ss at 85 C and 3.135 V, ff at 0 C and 3.465 V, and the two corners of crossings/passives.toml, in which rppd and MIM sit at the opposite extreme to the HBTs and MOS (ss with fast passives at 0 C and 3.135 V, ff with slow passives at 85 C and 3.465 V). frontend and linearity run there too, and headroom adds its own twelve supply and temperature combinations at each. The table gives the figures of the run made on this landing's circuits (schematic), with the frontend bench that trims every channel first.
+
+| Crossing | Least bandwidth | Peaking | bias_settle | trim_range | Worst V_CE, V_CB | Gain error |
+|---|---|---|---|---|---|---|
+| ss, 0 C, 3.465 V | 9.82 GHz | 0.76 dB | 17.0 ns | 56.7 mV | 1.442 V, 0.251 V | +7.4 % |
+| ff, 85 C, 3.135 V | 10.75 GHz | 0.59 dB | 18.2 ns | 47.3 mV | 1.396 V, 0.236 V | -9.9 % |
+| ss, 85 C | 7.21 GHz | 0.33 dB | 21.2 ns | 48.9 mV | 1.323 V, 0.225 V | -14.0 % |
+| ff, 0 C | 15.43 GHz | 1.16 dB, missed | 14.2 ns | 56.0 mV | 1.454 V, 0.297 V | +13.5 % |
+| ss, fast passives | 8.87 GHz | 0.61 dB | 16.0 ns | 49.6 mV | 1.453 V, 0.255 V | -0.7 % |
+| ff, slow passives | 11.37 GHz | 0.75 dB | 20.5 ns | 49.9 mV | no figure at 0 C, 3.465 V | -3.1 % |
+
+Every other row of the latch, clock, por and lvlshift benches was met at every crossing, and linearity's transition error stayed below 0.001 LSB without mismatch. Two cases are open. The stability bench gave 1.16 dB of peaking at ff, 0 C against 1 dB, and a preamplifier without the degeneration capacitors gave 0.76 dB there and 8.23 GHz at ss_cold in a scratch run (doc/failures.rst, entry 39). headroom's power-down operating point found no solution at ff with slow passives, 0 C and 3.465 V, so that combination has no junction figure. The converter's gain error follows VBE over temperature, because the ladder current is VBE over an rppd, and is reported only.
 
 ## Blocks
 
