@@ -214,3 +214,10 @@ headroom now steps both clock phases and the five input levels in one transient,
 ----------------------------
 
 In `make crossings` the stability bench gave 1.16 dB of peaking at ff, 0 C and 3.465 V against 1 dB, with the 2.4 fF capacitors across the quad's degeneration. In scratch runs 1.7 fF gave 1.04 dB, 1.1 fF gave 0.94 dB, and no capacitor gave 0.76 dB there, 0.41 dB at tt and 8.23 GHz of least bandwidth at ss_cold without mismatch. The change has not been run through the other benches yet, so it is not in the netlist and the case stays open.
+
+40. Whole converter at ss_cold after the clock hold
+---------------------------------------------------
+
+With the stage-2 cascode (entry 34) and the power-down clock hold (entry 37), the ss_cold run of convert no longer stops about 21 ns after pd release. It ran on instead for the whole of its 30-minute time-out (28.5 CPU-minutes alone on the machine, `signoff sim signoff/soar.toml convert --corner ss_cold`, schematic) and gave no figure, while the same deck takes about 10 CPU-minutes at tt and ff_hot. Where the steps collapse was not traced. conversion, wake_up and output_swing stay pending at ss_cold.
+
+The convert deck also reads clk_ok high 0.07 ns after pd release at tt, before the detector in soar_clkbuf is biased, because soar_c2c's output is no longer held at vss. soar_cal looks at clk_ok only after its 8-cycle count, and from 40 ns after release to valid clk_ok read at least 1.1998 V at tt, at ff_hot and in both mismatch samples, so no figure changed. The level in the first nanoseconds still says nothing about the clock, and the held-clock case right after release has not been run.
