@@ -2,7 +2,7 @@
 # linearity.tcl    power-up trim and static transition search
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval linearity {
     variable channels 7
@@ -97,23 +97,6 @@ proc linearity::value {figures name} {
     return [measure::number [lindex $values 0] $name]
 }
 
-# trim codes from the SAR's printed decisions
-proc linearity::codes {figures} {
-    variable bits
-    variable channels
-    set codes {}
-    for {set k 1} {$k <= $channels} {incr k} {
-        set code 0
-        foreach bit $bits {
-            if {[linearity::value $figures sar_${k}_$bit] >= 0} {
-                incr code [expr {1 << $bit}]
-            }
-        }
-        lappend codes $code
-    }
-    return $codes
-}
-
 # transitions of one sweep in mV, channel 1 first
 proc linearity::levels {figures tag} {
     variable channels
@@ -144,7 +127,7 @@ proc linearity::summarise {figures} {
     variable bound_mv
     set trimmed [linearity::levels $figures trim]
     set result [measure::endpoint $trimmed]
-    dict set result codes [linearity::codes $figures]
+    dict set result codes [trim::codes $figures]
 
     # The DAC is symmetric, so the untrimmed threshold lies halfway between
     # codes 0 and 31, and each end reaches half their distance from it.
@@ -173,33 +156,10 @@ proc linearity::main {} {
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
         [file join $root bench core.inc] [file join $root bench bank.inc]]
-    set deck [file join $folder linearity.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [linearity::deck $includes $env(SIGNOFF_VDD) $env(SIGNOFF_VDIG)]
-    close $channel
-
-    file delete [file join $folder figures.log]
-    cd $folder
-    if {[catch {exec ngspice -b $deck 2>@1} text]} {
-        set channel [open [file join $folder linearity.log] w]
-        puts $channel $text
-        close $channel
-        error "linearity: ngspice failed, see linearity.log"
-    }
-    set channel [open [file join $folder linearity.log] w]
-    puts $channel $text
-    close $channel
-
-    # Figures go to their own file, because the simulator's notes can land
-    # inside a line of its standard output.
-    set path [file join $folder figures.log]
-    if {![file exists $path]} {
-        error "linearity: ngspice wrote no figures.log"
-    }
-    set channel [open $path]
-    set figures [read $channel]
-    close $channel
-    set result [linearity::summarise [measure::figures $figures]]
+    # A threshold at code 0 or 31 may lie beyond the sweep.
+    set figures [trim::simulate $folder linearity \
+        [linearity::deck $includes $env(SIGNOFF_VDD) $env(SIGNOFF_VDIG)] {lin_c0_* lin_c31_*}]
+    set result [linearity::summarise $figures]
     foreach name {inl_lsb offset_pretrim_mv offset_lsb gain_error_pct trim_range_mv} {
         puts [format "%s = %.4f" $name [dict get $result $name]]
     }

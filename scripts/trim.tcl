@@ -110,10 +110,17 @@ proc trim::codes {figures} {
 # Simulation
 # ---------------------------------------------------------------------------
 
+proc trim::expected {measure patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $measure]} { return 1 }
+    }
+    return 0
+}
+
 # Runs a deck in its folder. Returns the figures that the deck printed to
 # figures.log, because the simulator's notes can land inside a line of its
 # standard output.
-proc trim::simulate {folder name deck} {
+proc trim::simulate {folder name deck {may_fail {}}} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -131,6 +138,10 @@ proc trim::simulate {folder name deck} {
         error "$name: ngspice failed, see $name.log"
     }
     foreach line [split $text \n] {
+        if {[regexp {^\s*Error: measure\s+(\S+)} $line -> measure]
+                && [trim::expected $measure $may_fail]} {
+            continue
+        }
         if {[regexp {^\s*(Error|.*simulation\(s\) aborted)} $line]} {
             error "$name: ngspice reported '[string trim $line]', see $name.log"
         }

@@ -32,7 +32,7 @@ lset sar 2 {-1 1 1 1 1}
 lset sar 6 {1 1 -0.001 0 -1}
 set figures [measure::figures [lin_text $ideal $c0 $c31 $sar]]
 
-harness::check lin_codes       {linearity::codes $figures} {16 16 15 16 16 16 26}
+harness::check lin_codes       {trim::codes $figures} {16 16 15 16 16 16 26}
 harness::near  lin_inl         {dict get [linearity::summarise $figures] inl_lsb} 0.0 1e-9
 # middles -160 -94 -51.5 2 50 111 147.5, reaches 50 54 51.5 48 50 49 52.5
 harness::near  lin_pretrim     {dict get [linearity::summarise $figures] offset_pretrim_mv} 11.0 1e-9

@@ -44,3 +44,11 @@ harness::check trim_ops         {llength [lsearch -all $search op]} 5
 harness::check trim_order       {expr {[lsearch $search "let sar_1_4 = *"] < [lsearch $search "let sar_1_3 = *"]}} 1
 harness::check trim_master      {lsearch -inline $search "let sar_2_1 = *"} {let sar_2_1 = v(xlat_2.mp) - v(xlat_2.mn)}
 harness::check trim_clear       {lrange $search [lsearch $search "if sar_5_2 lt 0"] [expr {[lsearch $search "if sar_5_2 lt 0"] + 2}]} {{if sar_5_2 lt 0} {alter vt5_2 dc = 0} end}
+
+# a measure that a deck expects to fail passes, any other error does not
+set folder [harness::scratch]
+set deck "measure test\nV1 a 0 0\nR1 a 0 1k\n.control\ndc v1 0 1 0.5\nmeas dc beyond_1 find v(a) when v(a)=5 cross=1\nlet level = v(a)\[2\]\nprint level >> figures.log\n.endc\n.end\n"
+harness::near  trim_may_fail    {dict get [trim::simulate $folder probe $deck {beyond_*}] level} 1.0 1e-9
+harness::fails trim_measure     {trim::simulate $folder probe $deck}
+harness::fails trim_other       {trim::simulate $folder probe $deck {other_*}}
+harness::fails trim_no_figures  {trim::simulate $folder probe [string map {{print level >> figures.log} {print level}} $deck] {beyond_*}}
