@@ -77,11 +77,8 @@ proc frontend::channel {table k} {
 proc frontend::main {} {
     global env
     variable channels
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set folder $env(SIGNOFF_DIR)
-    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
-        [file join $root bench core.inc] [file join $root bench bank.inc]]
+    set includes [trim::includes]
 
     for {set k 1} {$k <= $channels} {incr k} {
         file delete [file join $folder channel_$k.dat]

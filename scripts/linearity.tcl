@@ -151,11 +151,8 @@ proc linearity::summarise {figures} {
 
 proc linearity::main {} {
     global env
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set folder $env(SIGNOFF_DIR)
-    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
-        [file join $root bench core.inc] [file join $root bench bank.inc]]
+    set includes [trim::includes]
     # A threshold at code 0 or 31 may lie beyond the sweep.
     set figures [trim::simulate $folder linearity \
         [linearity::deck $includes $env(SIGNOFF_VDD) $env(SIGNOFF_VDIG)] {lin_c0_* lin_c31_*}]

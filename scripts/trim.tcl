@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval trim {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable channels 7
     variable bits     {4 3 2 1 0}
 }
@@ -109,6 +110,15 @@ proc trim::codes {figures} {
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
+
+# models, blocks, kit cells and the bank around them
+proc trim::includes {} {
+    global env
+    variable root
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
+        [file join $root bench core.inc] [file join $root bench bank.inc]]
+}
 
 proc trim::expected {measure patterns} {
     foreach pattern $patterns {
