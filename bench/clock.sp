@@ -34,7 +34,7 @@ Rsn    ssn   clkn  50
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xclk   clkp clkn lclkp lclkn okp okn pd vccb 0 nbias soar_clkbuf
+Xclk   clkp clkn lclkp lclkn okp okn vccb 0 nbias soar_clkbuf
 
 * ---------------------------------------------------------------------------
 * Latch loads

@@ -36,4 +36,4 @@ Vcksp  cksp vcc dc 0
 Vcksn  cksn vcc dc -0.4
 Rcksp  cksp ckp 50
 Rcksn  cksn ckn 50
-Xclk   ckp ckn clkp clkn okp okn pd vcc vss nbias soar_clkbuf
+Xclk   ckp ckn clkp clkn okp okn vcc vss nbias soar_clkbuf

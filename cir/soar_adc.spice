@@ -14,7 +14,7 @@ Xbias   pdh pdhb nbias vcc vss soar_bias
 * input, ladder and clock
 Xl1     vinp vinn vcm l1p l1n vcc vss nbias soar_l1
 Xladder vcm t0 t1 t2 t3 t4 t5 t6 t7 t8 vcc vss nbias soar_ladder
-Xclock  clkp clkn lclkp lclkn okp okn pdh vcc vss nbias soar_clkbuf
+Xclock  clkp clkn lclkp lclkn okp okn vcc vss nbias soar_clkbuf
 Xok     okp okn pd clk_ok vdd vcc vss nbias soar_c2c
 
 * calibration logic

@@ -15,7 +15,7 @@ XP2 a pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3p ad=3p ps=12.6u pd=12.6u
 XM2 pg a b vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=12.6u pd=12.6u
 XQ1 c1 b vss vss npn13G2 Nx=1 selft=0
 XR1 b vss vss rppd w=1u l=64u                                                       $ VBE / 50 uA
-XCpg vcc pg cap_cmim w=6u l=6u                                                      $ 55 fF, damps the start-up overshoot
+XCpg vcc pg cap_cmim w=10u l=10u                                                    $ 0.15 pF, damps the start-up overshoot
 
 * The diode cascode holds Q1 near V_CE = VBE. Without it Q1 would sit at
 * VBE + VGS, above the 1.5 V limit at ss_cold.

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * soar_clkbuf.spice    clock termination, buffer and amplitude detector
 * ---------------------------------------------------------------------------
-.subckt soar_clkbuf clkp clkn lclkp lclkn okp okn pd vcc vss nbias
+.subckt soar_clkbuf clkp clkn lclkp lclkn okp okn vcc vss nbias
 
 * Every HBT has selft=0, as in the rest of the core.
 
@@ -22,8 +22,9 @@ XQr   vcc   vcc   rail  vss npn13G2 Nx=8 selft=0      $ about 3.7 mA, low densit
 
 * CML stage
 * The loads return to the rail, so the high level sits at the rail and the
-* clock centre 70 mV below VCC - 2 VBE. The rail then also sets the outputs
-* in power-down, through the hold below.
+* clock centre 70 mV below VCC - 2 VBE. In power-down the outputs then sit
+* below the rail, which keeps the latches' master clock devices out of
+* forward bias.
 XRdp  cp    rail  vss rppd w=2u l=0.82u       $ 140 ohm, 140 mV at 1 mA
 XRdn  cn    rail  vss rppd w=2u l=0.82u
 XQcp  cn    ep    ctail vss npn13G2 Nx=1 selft=0
@@ -37,13 +38,6 @@ XMop  lclkp nbias vss   vss sg13_hv_nmos w=200u l=0.5u ng=20 as=60p ad=60p ps=24
 XMon  lclkn nbias vss   vss sg13_hv_nmos w=200u l=0.5u ng=20 as=60p ad=60p ps=240u pd=240u
 Cwp   lclkp vss 100f                          $ estimated wire load
 Cwn   lclkn vss 100f                          $ estimated wire load
-
-* power-down hold
-* With the sinks off, the outputs would float one leakage VBE below vcc and
-* forward-bias the latches' master clock devices. A microamp through the rail
-* device and each follower holds them about two VBE below vcc instead.
-XMhp  lclkp pd    vss   vss sg13_hv_nmos w=0.35u l=80u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u  $ 1.2 to 1.9 uA, the long gate limits it
-XMhn  lclkn pd    vss   vss sg13_hv_nmos w=0.35u l=80u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u
 
 * detector reference
 * vref sits one VBE below vcc and vbias 40 mV lower. The reference device

@@ -128,7 +128,7 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR23
      - major
      - In power-down and just after release the latch's master clock device sat 0.54 to 0.65 V into forward V_BC at ss_cold.
-     - Power-down levels of the clock path held within the 0.3 V rule, headroom's power-down case through soar_clkbuf.
+     - soar_clkbuf loads return to its rail, which keeps the power-down levels within the 0.3 V rule. headroom's power-down case goes through soar_clkbuf.
      - headroom power-down case, convert at ss_cold
    * - DR24
      - minor
@@ -143,7 +143,7 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR26
      - minor
      - bias_settle gave 28.04 ns at ss, 85 C against 28 ns.
-     - Faster ladder top mirror and a smaller damping capacitor in soar_bias (21.2 ns there).
+     - Faster ladder top mirror (26.5 ns there).
      - make crossings
    * - DR27
      - critical

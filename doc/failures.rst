@@ -172,7 +172,7 @@ In the CI run after entry 31 both mismatch runs of convert were still running af
 33. Bias settling at slow and hot
 ---------------------------------
 
-At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, and the damping capacitor on the reference's PMOS gate fell from 0.15 pF to 55 fF. The same bench then gave 21.2 ns at that crossing and 14.2 to 20.5 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic).
+At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, which gives 26.5 ns there and 17.6 to 25.6 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic). A smaller damping capacitor on the reference's PMOS gate (55 fF in place of 0.15 pF) brought that crossing to 21.2 ns, but then convert stopped at ff_hot 12 ns after pd release with a time step too small at the reference's HBT, so the capacitor stays at 0.15 pF.
 
 34. Group-delay spread, attempt 2: the stage-2 Miller term
 -----------------------------------------------------------
@@ -201,9 +201,9 @@ The benches need the bistable slave and the trim switching to stop sending the D
 37. Clock path in power-down
 ----------------------------
 
-In power-down the level-2 clock floated one leakage VBE below vcc and put each latch's master clock device up to 0.65 V into forward V_BC at ss_cold. soar_clkbuf now holds both outputs about two VBE below vcc in power-down with a long-gate NMOS on each (1.2 to 1.9 uA), and its CML loads return to the rail alone, since with the upper arms in place the hold reached only vcc - 0.70 V. The master clock device now sits at -0.60 V of V_BC in power-down at ss_cold. The running clock is 117 mV lower than the ideal diode stack that the benches used before, and every bench that includes the static clock now gets it from soar_clkbuf. Power-down current rose from 4.12 to 6.96 uA at ff_hot.
+In power-down the level-2 clock floated one leakage VBE below vcc and put each latch's master clock device up to 0.65 V into forward V_BC at ss_cold. Two changes went into soar_clkbuf first. Its CML loads now return to the rail alone, not to a divider from vcc, and a long-gate NMOS on each output (1.2 to 1.9 uA) held the outputs about two VBE below vcc in power-down. The running clock is 117 mV lower than the ideal diode stack that the benches used before, and every bench that includes the static clock now gets it from soar_clkbuf. With both changes a scratch wake-up transient at ss_cold (bias, clock buffer and seven channels, schematic) showed the latch clock devices at 1.88 to 1.90 V of V_CE for about 0.4 ns, 5.5 ns after release, because the latch tails reached their running level before the collectors came down from near vcc.
 
-A scratch wake-up transient at ss_cold (bias, clock buffer and seven channels, schematic) then showed a new fault. About 5.5 ns after release the latch clock devices reach 1.88 to 1.90 V of V_CE for about 0.4 ns, against 1.37 to 1.42 V before, because the latch tails reach their running level before the hold and data collectors come down from near vcc. The master data pair reaches 1.6 V in the same window, before and after the change. This is open and needs a change in soar_latch.
+The hold also made the whole converter crawl (entry 40), and it turned out not to be needed. Without it, and with the loads on the rail, the headroom bench's power-down case gave at most 0.033 V of forward V_CB at ss_cold. Channel 1's and channel 4's master clock devices stayed within 0.09 V from 100 ns, through power-down, to 15 ns after pd release, in convert at tt and ss_cold (scratch copies of the deck, schematic). The hold devices were removed, and soar_clkbuf has no pd input. The wake-up stress is still there without them. About 6 ns after release at ss_cold, channel 1's latch clock devices reach 1.62 to 1.63 V of V_CE and its master data pair 1.59 V, where the master data pair already reached 1.6 V before any change. This stays open and needs a change in soar_latch's wake-up.
 
 38. Headroom bench time
 -----------------------
@@ -215,9 +215,12 @@ headroom now steps both clock phases and the five input levels in one transient,
 
 In `make crossings` the stability bench gave 1.16 dB of peaking at ff, 0 C and 3.465 V against 1 dB, with the 2.4 fF capacitors across the quad's degeneration. In scratch runs 1.7 fF gave 1.04 dB, 1.1 fF gave 0.94 dB, and no capacitor gave 0.76 dB there, 0.41 dB at tt and 8.23 GHz of least bandwidth at ss_cold without mismatch. The change has not been run through the other benches yet, so it is not in the netlist and the case stays open.
 
-40. Whole converter at ss_cold after the clock hold
----------------------------------------------------
+40. Whole converter crawling with the clock hold
+------------------------------------------------
 
-With the stage-2 cascode (entry 34) and the power-down clock hold (entry 37), the ss_cold run of convert no longer stops about 21 ns after pd release. It ran on instead for the whole of its 30-minute time-out (28.5 CPU-minutes alone on the machine, `signoff sim signoff/soar.toml convert --corner ss_cold`, schematic) and gave no figure, while the same deck takes about 10 CPU-minutes at tt and ff_hot. Where the steps collapse was not traced. conversion, wake_up and output_swing stay pending at ss_cold.
+With the power-down hold of entry 37 in soar_clkbuf, no run of convert or mismatch finished within its 30-minute time-out in CI, at any corner. The first 25 ns of the supply ramp took 143 s for 689 time points, about 35 Newton iterations a point, while the deck without the hold ran to 600 ns in 208 s. The hold drawing its microamps through a long-gate NMOS, through eight series devices, or through a 630 kohm rhigh resistor and a small switch all crawled the same way, and a hold whose gate was tied low did not. So the cause is the microampere operating state of the clock followers and rail diode during the ramp, not one device's model. The hold was removed (entry 37).
 
-The convert deck also reads clk_ok high 0.07 ns after pd release at tt, before the detector in soar_clkbuf is biased, because soar_c2c's output is no longer held at vss. soar_cal looks at clk_ok only after its 8-cycle count, and from 40 ns after release to valid clk_ok read at least 1.1998 V at tt, at ff_hot and in both mismatch samples, so no figure changed. The level in the first nanoseconds still says nothing about the clock, and the held-clock case right after release has not been run.
+41. clk_ok high before the detector is biased
+---------------------------------------------
+
+The convert deck reads clk_ok high 0.07 ns after pd release at tt, before the detector in soar_clkbuf is biased, because soar_c2c's output is no longer held at vss. soar_cal looks at clk_ok only after its 8-cycle count, and from 40 ns after release to valid clk_ok read at least 1.1998 V at tt, at ff_hot and in both mismatch samples, so no figure changed. The level in the first nanoseconds still says nothing about the clock, and a held clock right after release has not been run.
