@@ -143,8 +143,8 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR26
      - minor
      - bias_settle gave 28.04 ns at ss, 85 C against 28 ns.
-     - Faster ladder top mirror (26.5 ns there).
-     - make crossings
+     - Not met. A faster ladder top mirror gave 26.5 ns there, but made convert stop at ff_hot and ss_cold, and was taken back. The crossing gives 28.04 ns and is listed.
+     - make crossings (startup at ss, 85 C)
    * - DR27
      - critical
      - The bench budgets did not add up to the CI cap.

@@ -174,6 +174,8 @@ In the CI run after entry 31 both mismatch runs of convert were still running af
 
 At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, which gives 26.5 ns there and 17.6 to 25.6 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic). A smaller damping capacitor on the reference's PMOS gate (55 fF in place of 0.15 pF) brought that crossing to 21.2 ns, but then convert stopped at ff_hot 12 ns after pd release with a time step too small at the reference's HBT, so the capacitor stays at 0.15 pF.
 
+The two-unit mirror did not stand. With it and with soar_clkbuf without its power-down hold, convert stopped with a time step too small at 531 ns at ff_hot and at 547 ns at ss_cold, while the one-unit mirror ran through at all three corners with 0 code errors (ss_cold for the first time, valid 125.19 ns after pd release, least line swing 348.5 mV; scratch copies of `signoff sim signoff/soar.toml convert`, schematic). The mirror is back at one unit, and the crossing at ss, 85 C gives 28.04 ns again against 28 ns. That miss is listed in the README's crossings table and stays open; the three sign-off corners give 22.0 to 23.0 ns.
+
 34. Group-delay spread, attempt 2: the stage-2 Miller term
 -----------------------------------------------------------
 

@@ -69,13 +69,13 @@ The whole-converter bench, convert, runs the converter from a supply ramp with t
 | Crossing | Least bandwidth | Peaking | bias_settle | trim_range | Worst V_CE, V_CB | Gain error |
 |---|---|---|---|---|---|---|
 | ss, 0 C, 3.465 V | 9.82 GHz | 0.76 dB | 21.6 ns | 56.7 mV | 1.442 V, 0.251 V | +7.4 % |
-| ff, 85 C, 3.135 V | 10.75 GHz | 0.59 dB | 21.5 ns | 47.3 mV | 1.396 V, 0.236 V | -9.9 % |
-| ss, 85 C | 7.21 GHz | 0.33 dB | 26.5 ns | 48.9 mV | 1.323 V, 0.225 V | -14.0 % |
-| ff, 0 C | 15.43 GHz | 1.16 dB, missed | 17.6 ns | 56.0 mV | 1.454 V, 0.297 V | +13.5 % |
-| ss, fast passives | 8.87 GHz | 0.61 dB | 18.3 ns | 49.6 mV | 1.453 V, 0.255 V | -0.7 % |
-| ff, slow passives | 11.37 GHz | 0.75 dB | 25.6 ns | 49.9 mV | no figure at 0 C, 3.465 V | -3.1 % |
+| ff, 85 C, 3.135 V | 10.75 GHz | 0.59 dB | 24.6 ns | 47.3 mV | 1.396 V, 0.236 V | -9.9 % |
+| ss, 85 C | 7.21 GHz | 0.33 dB | 28.04 ns, missed | 48.9 mV | 1.323 V, 0.225 V | -14.0 % |
+| ff, 0 C | 15.43 GHz | 1.16 dB, missed | 18.7 ns | 56.0 mV | 1.454 V, 0.297 V | +13.5 % |
+| ss, fast passives | 8.87 GHz | 0.61 dB | 21.4 ns | 49.6 mV | 1.453 V, 0.255 V | -0.7 % |
+| ff, slow passives | 11.37 GHz | 0.75 dB | 24.7 ns | 49.9 mV | no figure at 0 C, 3.465 V | -3.1 % |
 
-Every other row of the latch, clock, por and lvlshift benches was met at every crossing, and linearity's transition error stayed below 0.001 LSB without mismatch. Two cases are open. The stability bench gave 1.16 dB of peaking at ff, 0 C against 1 dB, and a preamplifier without the degeneration capacitors gave 0.76 dB there and 8.23 GHz at ss_cold in a scratch run (doc/failures.rst, entry 39). headroom's power-down operating point found no solution at ff with slow passives, 0 C and 3.465 V, so that combination has no junction figure. The converter's gain error follows VBE over temperature, because the ladder current is VBE over an rppd, and is reported only.
+The bias_settle column comes from startup runs of the one-unit ladder mirror (`signoff sim signoff/soar.toml startup` at each crossing, schematic); the other columns come from the earlier run of `make crossings`, which had the two-unit mirror, and have not been run again. Every other row of the latch, clock, por and lvlshift benches was met at every crossing in that run, and linearity's transition error stayed below 0.001 LSB without mismatch. Three cases are open. bias_settle gave 28.04 ns at ss, 85 C against 28 ns, because the faster two-unit ladder mirror that met it made convert stop at ff_hot and ss_cold (doc/failures.rst, entry 33). The stability bench gave 1.16 dB of peaking at ff, 0 C against 1 dB, and a preamplifier without the degeneration capacitors gave 0.76 dB there and 8.23 GHz at ss_cold in a scratch run (doc/failures.rst, entry 39). headroom's power-down operating point found no solution at ff with slow passives, 0 C and 3.465 V, so that combination has no junction figure. The converter's gain error follows VBE over temperature, because the ladder current is VBE over an rppd, and is reported only.
 
 ## Blocks
 
