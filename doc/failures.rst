@@ -198,7 +198,7 @@ frontend was rebuilt as a command bench that trims every channel first, as soar_
 - A quasi-static transient ramp found the thresholds within 0.06 mV in 3.2 s, but every change of code or cal mode stopped on a time step too small, unless backward Euler was used, which took 20 s.
 - An operating point with the clock at zero differential puts every slave in a known state, but needed 3200 to 3900 iterations.
 
-The benches need the bistable slave and the trim switching to stop sending the DC solver into gmin stepping, which is a change of bench structure still to be found. linearity keeps its earlier form, so DR24 and DR25 stay open.
+The benches need the bistable slave and the trim switching to stop sending the DC solver into gmin stepping, which is a change of bench structure still to be found. linearity kept its earlier form then; entry 42 gives the bench that closes DR24 and DR25.
 
 37. Clock path in power-down
 ----------------------------
@@ -226,3 +226,8 @@ With the power-down hold of entry 37 in soar_clkbuf, no run of convert or mismat
 ---------------------------------------------
 
 The convert deck reads clk_ok high 0.07 ns after pd release at tt, before the detector in soar_clkbuf is biased, because soar_c2c's output is no longer held at vss. soar_cal looks at clk_ok only after its 8-cycle count, and from 40 ns after release to valid clk_ok read at least 1.1998 V at tt, at ff_hot and in both mismatch samples, so no figure changed. The level in the first nanoseconds still says nothing about the clock, and a held clock right after release has not been run.
+
+42. Static linearity as one paused sweep
+----------------------------------------
+
+linearity now runs as one DC sweep of a counter source, and every input of the bank is a table of the counter: the pins, each trim bit and the weights of the fixed codes 16, 15, 0 and 31. The sweep pauses only after each SAR decision, which is read at the master latch with the master tracking (DR25), and the untrimmed threshold is taken halfway between the code-15 and code-16 thresholds, so trim_range is the smaller of the reach up to code 31 and down to code 0 about it (DR24). Three things were met on the way, each in scratch runs at tt without mismatch (schematic). After any alter, ngspice sets every device up again at each resume of a paused analysis, about 0.5 s, which the profile showed in the PSP model's setup, so the bench cannot pause at every point. A trim bit moved from the last solution in steps of 0.3 V did not converge across the DAC's bit inverters and fell back to gmin stepping, three times a run, while steps of 0.1 V converged. The master's decision saturates within about 10 mV of its threshold, so on a 25 mV grid the cubic interpolation moved the thresholds by up to 2 mV against a 12.5 mV grid, and the 4 mV grid of before is kept. With only one gmin stepping a run, the bench takes 27 CPU-seconds at tt and 33 at ss_cold without mismatch (`signoff sim signoff/soar.toml linearity --samples 0`), against 46 s for the earlier form with two fewer sweeps, and still over its budget of 18 s. Most of what is left is the 120 ramp points of the trim bits and codes and the first operating point.

@@ -319,6 +319,80 @@ proc measure::crossings {times values level edge} {
     return $found
 }
 
+# Input level at which values cross zero, from a sweep of the inputs in
+# either direction, or "" where the values keep one sign. The crossing is
+# the root of the cubic through the four points around the sign change,
+# three at an end of the sweep, found by bisection between the two points
+# that straddle it. More than one sign change fails, and so does a sweep of
+# fewer than three points.
+proc measure::zero_crossing {inputs values} {
+    set count [llength $inputs]
+    if {$count != [llength $values]} {
+        error "zero_crossing: [llength $values] values for $count inputs"
+    }
+    if {$count < 3} {
+        error "zero_crossing: a sweep of $count points"
+    }
+    foreach x $inputs y $values {
+        measure::number $x zero_crossing
+        measure::number $y zero_crossing
+    }
+    set change {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set here [lindex $values $i]
+        set next [lindex $values $i+1]
+        if {$here == 0.0} {
+            return [lindex $inputs $i]
+        }
+        if {($here < 0) != ($next < 0) && $next != 0.0} {
+            lappend change $i
+        }
+    }
+    if {[lindex $values end] == 0.0} {
+        return [lindex $inputs end]
+    }
+    if {[llength $change] == 0} {
+        return ""
+    }
+    if {[llength $change] > 1} {
+        error "zero_crossing: the values change sign [llength $change] times"
+    }
+    set i [lindex $change 0]
+    set first [expr {max(0, min($i - 1, $count - 4))}]
+    set last [expr {min($count - 1, $first + 3)}]
+    set xs [lrange $inputs $first $last]
+    set ys [lrange $values $first $last]
+    set low [lindex $inputs $i]
+    set high [lindex $inputs $i+1]
+    set f_low [measure::lagrange $xs $ys $low]
+    for {set n 0} {$n < 60} {incr n} {
+        set middle [expr {($low + $high) / 2.0}]
+        set f_middle [measure::lagrange $xs $ys $middle]
+        if {($f_middle < 0) == ($f_low < 0)} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# the polynomial through the points (xs, ys) at x
+proc measure::lagrange {xs ys x} {
+    set sum 0.0
+    foreach xi $xs yi $ys {
+        set term $yi
+        foreach xj $xs {
+            if {$xj != $xi} {
+                set term [expr {$term * ($x - $xj) / ($xi - $xj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}
+
 # Values interpolated at instants, which must rise and lie within the times.
 proc measure::sample {times values instants} {
     set result {}

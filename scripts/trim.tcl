@@ -111,13 +111,18 @@ proc trim::codes {figures} {
 # Simulation
 # ---------------------------------------------------------------------------
 
-# models, blocks, kit cells and the bank around them
-proc trim::includes {} {
+# models, blocks, kit cells and the bank around them, with the bank's trim
+# bit sources unless the deck drives the bits itself
+proc trim::includes {{bits 1}} {
     global env
     variable root
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
+    set paths [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
         [file join $root bench core.inc] [file join $root bench bank.inc]]
+    if {$bits} {
+        lappend paths [file join $root bench bits.inc]
+    }
+    return $paths
 }
 
 proc trim::expected {measure patterns} {
