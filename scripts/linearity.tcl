@@ -1,20 +1,15 @@
 # ---------------------------------------------------------------------------
 # linearity.tcl    power-up trim and static transition search
 # ---------------------------------------------------------------------------
-# The whole bench is one DC sweep of a counter source, vstep, and every input
-# of the bank is a table of the counter: the pins, the trim bits and the
-# weights of the fixed codes. A DC sweep starts each point from the last
-# solution, where a lone operating point of the bank needs gmin stepping, so
-# the bank is solved from scratch once. The sweep pauses after each SAR
-# decision, because the next trim depends on it, and ngspice sets every
-# device up again at each resume after an alter (about 0.5 s), so it pauses
-# nowhere else.
+# The whole bench is one DC sweep of a counter source (scripts/trim.tcl), and
+# every input of the bank is a table of the counter: the pins, the trim bits
+# and the weights of the fixed codes, so the bank is solved from scratch
+# once.
 
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval linearity {
     variable channels 7
-    variable bits     {4 3 2 1 0}
     # Pins from -250 to +250 mV differential in 4 mV steps, 126 points a
     # sweep, one side of the source, which the termination halves. Each
     # threshold is found by a cubic through the four points around its
@@ -24,10 +19,7 @@ namespace eval linearity {
     # of that from 12.5 mV, so 4 mV is kept for the 0.5 mV (0.01 LSB) aim.
     variable span     0.25
     variable points   126
-    # A trim bit or fixed code moves in twelve points of 0.1 V, because the
-    # DAC's bit inverters did not converge from the last solution across
-    # their threshold in steps of 0.3 V, and fell back to gmin stepping.
-    variable ramp     12
+    # A fixed code moves in as many points as a SAR bit (trim::ramp).
     # fixed codes after the trimmed sweep: 16 and 15 straddle zero trim of
     # the symmetric DAC, 0 and 31 are its ends
     variable fixed    {16 15 0 31}
@@ -47,42 +39,16 @@ namespace eval linearity {
 # side of the source), up_B and dn_B (a SAR bit set and cleared), wtrim (the
 # SAR code) and wC (fixed code C); the weights always add up to one.
 proc linearity::schedule {} {
-    variable bits
     variable span
     variable points
-    variable ramp
     variable fixed
+    set ramp $trim::ramp
     set names [list vip wtrim]
-    foreach bit $bits { lappend names up_$bit dn_$bit }
     foreach code $fixed { lappend names w$code }
-    set now [dict create]
-    foreach name $names { dict set now $name 0.0 }
-    dict set now wtrim 1.0
-    dict set now up_4 1.0
-    set rows {}
-    set marks [dict create]
-
-    # point 0: code 16, cal on, pins at balance; decision on bit 4
-    lappend rows $now
-    dict set marks sar_4 0
-
-    # each later bit is set while the one above is cleared if it decided low
-    set previous 4
-    foreach bit [lrange $bits 1 end] {
-        for {set i 1} {$i <= $ramp} {incr i} {
-            dict set now up_$bit [expr {double($i) / $ramp}]
-            dict set now dn_$previous [expr {double($i) / $ramp}]
-            lappend rows $now
-        }
-        dict set marks sar_$bit [expr {[llength $rows] - 1}]
-        set previous $bit
-    }
-    # bit 0 cleared if it decided low; cal is released at this pause
-    for {set i 1} {$i <= $ramp} {incr i} {
-        dict set now dn_0 [expr {double($i) / $ramp}]
-        lappend rows $now
-    }
-    dict set marks release [expr {[llength $rows] - 1}]
+    set sar [trim::sar_schedule [trim::start $names]]
+    set rows [dict get $sar rows]
+    set marks [dict get $sar marks]
+    set now [dict get $sar now]
 
     # pins down to the sweep's start, then the trimmed sweep upward
     for {set i 1} {$i <= $ramp} {incr i} {
@@ -113,92 +79,39 @@ proc linearity::schedule {} {
     }
 
     set controls [dict create]
-    foreach name $names {
+    foreach name [dict keys [lindex $rows 0]] {
         dict set controls $name [lmap row $rows {dict get $row $name}]
     }
     return [dict create controls $controls marks $marks count [llength $rows]]
-}
-
-# a control as a B-source table of the counter
-proc linearity::table {values} {
-    set pairs {}
-    set index 0
-    foreach value $values {
-        lappend pairs $index [format %.6g $value]
-        incr index
-    }
-    return "pwl(v(step), [join $pairs {, }])"
 }
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-# The SAR runs as soar_cal runs it, in cal mode on all channels at once,
-# reading each decision at the master latch with the master tracking.
+# The SAR trims in cal mode, reading each decision at the master latch with
+# the master tracking, and the sweeps follow with cal released.
 proc linearity::deck {includes vcc vdig} {
     variable channels
-    variable bits
     variable fixed
     set plan [linearity::schedule]
     set controls [dict get $plan controls]
-    set marks [dict get $plan marks]
-    set count [dict get $plan count]
 
     set lines [list "SOAR linearity: power-up trim, then static transition search"]
     foreach path $includes { lappend lines ".include $path" }
     lappend lines \
-        "Vstep step 0 0" \
-        "Rstep step 0 1k" \
         "Vcm cm 0 [expr {$vcc - 0.1}]" \
-        "Ein in cm cm ip 1"
-    dict for {name values} $controls {
-        if {$name eq "vip"} {
-            lappend lines "Bip ip cm v = [linearity::table $values]"
-        } else {
-            lappend lines "Bc_$name c_$name 0 v = [linearity::table $values]"
-        }
-    }
-    # trim bit B of channel K: the SAR's level under wtrim plus the fixed
-    # codes that have the bit set; clr_K_B is 1 once the bit decided low
-    for {set k 1} {$k <= $channels} {incr k} {
-        foreach bit $bits {
-            set terms [list "v(c_wtrim)*(v(c_up_$bit)-v(clr_${k}_$bit)*v(c_dn_$bit))"]
-            foreach code $fixed {
-                if {($code >> $bit) & 1} { lappend terms "v(c_w$code)" }
-            }
-            lappend lines "Vclr_${k}_$bit clr_${k}_$bit 0 dc 0" \
-                "Bt${k}_$bit b${k}_$bit vss v = $vdig*([join $terms +])"
-        }
-    }
+        "Ein in cm cm ip 1" \
+        "Bip ip cm v = [trim::table [dict get $controls vip]]" \
+        {*}[trim::drive_lines $controls $fixed $vdig]
 
     set saved [list "v(step)" "v(vinp)" "v(vinn)"]
     for {set k 1} {$k <= $channels} {incr k} {
         lappend saved "v(xlat_$k.mp)" "v(xlat_$k.mn)"
     }
     lappend lines ".control" "save [join $saved { }]" \
-        {*}[trim::cal_lines 1 $vcc $vdig] \
-        "stop after 1" "dc vstep 0 [expr {$count - 1}] 1"
-    set at 0
-    foreach bit $bits {
-        set mark [dict get $marks sar_$bit]
-        if {$mark > $at} {
-            lappend lines "step [expr {$mark - $at}]"
-            set at $mark
-        }
-        for {set k 1} {$k <= $channels} {incr k} {
-            lappend lines "let d = [trim::decision $k]"
-            if {$mark == 0} {
-                lappend lines "let sar_${k}_$bit = d"
-            } else {
-                lappend lines "let sar_${k}_$bit = d\[$mark\]"
-            }
-            lappend lines "print sar_${k}_$bit >> figures.log" \
-                "if sar_${k}_$bit lt 0" "alter vclr_${k}_$bit dc = 1" "end"
-        }
-    }
-    lappend lines {*}[trim::cal_lines 0 $vcc $vdig] "resume" \
-        "let vpins = v(vinp) - v(vinn)"
+        {*}[trim::sar_lines [dict get $plan marks] [dict get $plan count] $vcc $vdig] \
+        "resume" "let vpins = v(vinp) - v(vinn)"
     set columns [list vpins]
     for {set k 1} {$k <= $channels} {incr k} {
         lappend lines "let d$k = [trim::decision $k]"
