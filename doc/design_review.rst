@@ -123,7 +123,7 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR22
      - critical
      - CI used 270 CPU-minutes, over 120 minutes on two cores.
-     - Budgets a bench, .ci/run prints its CPU total.
+     - Budgets a bench, .ci/run prints its CPU total. Not met yet: convert, mismatch, frontend and linearity are each over their budget (doc/failures.rst, entries 35, 36, 42 and 43), and the README gives the last total.
      - .ci/run CPU total at each landing
    * - DR23
      - major
@@ -133,12 +133,12 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR24
      - minor
      - trim_range gave the mean reach, which hides an asymmetric DAC.
-     - The smaller of the up and down reach about the untrimmed threshold.
-     - linearity trim_range_mv over 30 samples
+     - The smaller of the up and down reach about the untrimmed threshold, which lies halfway between the code-15 and code-16 thresholds.
+     - linearity trim_range_mv over 30 samples; tests/test_linearity.tcl with an asymmetric DAC in both directions
    * - DR25
      - minor
      - linearity read decisions at the preamplifier, so the latch's offset was neither trimmed nor measured.
-     - Static decisions are read at the master latch with the master tracking.
+     - Static decisions are read at the master latch with the master tracking, in the SAR of both benches and in linearity's threshold sweeps.
      - linearity inl_lsb, frontend trim
    * - DR26
      - minor

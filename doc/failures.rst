@@ -231,3 +231,10 @@ The convert deck reads clk_ok high 0.07 ns after pd release at tt, before the de
 ----------------------------------------
 
 linearity now runs as one DC sweep of a counter source, and every input of the bank is a table of the counter: the pins, each trim bit and the weights of the fixed codes 16, 15, 0 and 31. The sweep pauses only after each SAR decision, which is read at the master latch with the master tracking (DR25), and the untrimmed threshold is taken halfway between the code-15 and code-16 thresholds, so trim_range is the smaller of the reach up to code 31 and down to code 0 about it (DR24). Three things were met on the way, each in scratch runs at tt without mismatch (schematic). After any alter, ngspice sets every device up again at each resume of a paused analysis, about 0.5 s, which the profile showed in the PSP model's setup, so the bench cannot pause at every point. A trim bit moved from the last solution in steps of 0.3 V did not converge across the DAC's bit inverters and fell back to gmin stepping, three times a run, while steps of 0.1 V converged. The master's decision saturates within about 10 mV of its threshold, so on a 25 mV grid the cubic interpolation moved the thresholds by up to 2 mV against a 12.5 mV grid, and the 4 mV grid of before is kept. With only one gmin stepping a run, the bench takes 27 CPU-seconds at tt and 33 at ss_cold without mismatch (`signoff sim signoff/soar.toml linearity --samples 0`), against 46 s for the earlier form with two fewer sweeps, and still over its budget of 18 s. Most of what is left is the 120 ramp points of the trim bits and codes and the first operating point.
+
+43. Bench budgets, the lone operating point and the clocked transient
+---------------------------------------------------------------------
+
+frontend now trims through the same counter sweep as linearity (entry 42), which removes four of its twelve lone operating points, and took 39.6 CPU-seconds at tt without mismatch against 43.1 s before, with the same figures (10.772 GHz, 0.2625 ps). Its seven AC analyses each start their own operating point under gmin stepping, about 600 Newton iterations or 4.5 s each, and they are most of what is left against its 15 s. The cause was looked for in scratch runs at tt: the bias cell, L1 and ladder alone converge by plain Newton in 82 iterations, while the same with soar_clkbuf, with or without the bank, needs gmin stepping, and nodesets on all nineteen nodes of soar_clkbuf did not change that. ngspice's noopac option, which would reuse an operating point, holds only for a linear circuit.
+
+convert was profiled at tt with pauses in its transient (schematic). The first 361 ns took 10 s, the calibration clock alone from 361 to 510 ns 78 s, about 2 s a cycle, and the clocked part from 520 ns about 2.75 s a nanosecond, which makes about 860 s of its 1019 s. A relative tolerance of 1e-3 in convert alone, in place of the 1e-4 of every bench, ran about three times faster, but stopped with a time step too small at 527.8 ns at tt and ff_hot, at the clock buffer's CML output, and at 546.3 ns at ss_cold, at a stage-2 follower of channel 2's preamplifier, so the tolerance stays. convert (17 to 19 minutes a run), mismatch (13.5 minutes a sample), frontend and linearity stay over their budgets.
