@@ -16,9 +16,11 @@ XRoff er t4 vss rppd w=4u l=2.6u              $ 176 ohm
 XMr t4 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=18p ad=18p ps=75.6u pd=75.6u  $ 6 units, 0.37 mA at V_DS = 2.3 V
 
 * top current source
+* Short PMOS gates keep the mirror's gate node light, so it settles within
+* the bias_settle row at ss, 85 C on one unit of current (27.3 ns).
 XMn pl nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=12.6u pd=12.6u      $ one unit, at the V_DS of the bottom sink
-XPd pl pl vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=25.2u pd=25.2u
-XPt t8 pl vcc vcc sg13_hv_pmos w=140u l=1u ng=14 as=42p ad=42p ps=176.4u pd=176.4u    $ 7 x, 0.43 mA with V_SD near 0.8 V
+XPd pl pl vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3p ad=3p ps=12.6u pd=12.6u        $ diode, a quarter of the gate area of l = 1 um
+XPt t8 pl vcc vcc sg13_hv_pmos w=70u l=0.5u ng=7 as=21p ad=21p ps=88.2u pd=88.2u      $ 7 x, 0.43 mA with V_SD near 0.8 V
 
 * 25 mV segments
 XR8 t8 t7 vss rppd w=8u l=1.5u                $ 57.5 ohm

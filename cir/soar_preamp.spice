@@ -9,13 +9,12 @@
 
 * input quad, signal pair
 * Each emitter has its own sink and the degeneration joins the emitters, so
-* it carries no DC current and costs no headroom. The capacitor across each
-* degeneration resistor lifts the quad's Gm above the cal switch pole, and
-* the stability bench holds the peaking it gives.
+* it carries no DC current and costs no headroom. The degeneration has no
+* capacitor across it: 2.4 fF there gave 1.16 dB of peaking at ff, 0 C,
+* and without it the least bandwidth is still 8.2 GHz at ss_cold.
 XQa1 c1n sp ea1 vss npn13G2 Nx=1 selft=0
 XQa2 c1p sn ea2 vss npn13G2 Nx=1 selft=0
 XRa  ea1 ea2 vss rppd w=1u l=4.23u          $ 1.1 kohm, Gm within 5 % at 150 mV
-XCa  ea1 ea2 cap_cmim w=1.2u l=1.2u         $ 2.4 fF, zero near 60 GHz
 XMa1 ea1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u  $ 6 units, 0.3 mA
 XMa2 ea2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 
@@ -23,7 +22,6 @@ XMa2 ea2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u
 XQb1 c1p tp eb1 vss npn13G2 Nx=1 selft=0
 XQb2 c1n tn eb2 vss npn13G2 Nx=1 selft=0
 XRb  eb1 eb2 vss rppd w=1u l=4.23u
-XCb  eb1 eb2 cap_cmim w=1.2u l=1.2u
 XMb1 eb1 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 XMb2 eb2 nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=64.2u pd=64.2u
 

@@ -143,7 +143,7 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR26
      - minor
      - bias_settle gave 28.04 ns at ss, 85 C against 28 ns.
-     - Not met. A faster ladder top mirror gave 26.5 ns there, but made convert stop at ff_hot and ss_cold, and was taken back. The crossing gives 28.04 ns and is listed.
+     - Ladder top mirror with short PMOS gates on one unit (27.3 ns there). A two-unit mirror first met it too, but made convert stop at ff_hot and ss_cold.
      - make crossings (startup at ss, 85 C)
    * - DR27
      - critical

@@ -174,7 +174,7 @@ In the CI run after entry 31 both mismatch runs of convert were still running af
 
 At ss, 85 C and 3.135 V, a crossing outside the sign-off corners, the startup bench gave 28.04 ns of bias settling against 28 ns. The unit current is lowest there (41 uA), and the ladder taps settled last, from two slow tails: the 4 % overshoot of nbias decaying with about 5 ns, and the ladder's top mirror, whose 0.8 pF of PMOS gates hung on one unit of current. The mirror now takes two units on a PMOS diode of twice the width, which gives 26.5 ns there and 17.6 to 25.6 ns at the three corners and the other crossings (`signoff sim signoff/soar.toml startup --corner ss_cold --at temp=85`, schematic). A smaller damping capacitor on the reference's PMOS gate (55 fF in place of 0.15 pF) brought that crossing to 21.2 ns, but then convert stopped at ff_hot 12 ns after pd release with a time step too small at the reference's HBT, so the capacitor stays at 0.15 pF.
 
-The two-unit mirror did not stand. With it and with soar_clkbuf without its power-down hold, convert stopped with a time step too small at 531 ns at ff_hot and at 547 ns at ss_cold, while the one-unit mirror ran through at all three corners with 0 code errors (ss_cold for the first time, valid 125.19 ns after pd release, least line swing 348.5 mV; scratch copies of `signoff sim signoff/soar.toml convert`, schematic). The mirror is back at one unit, and the crossing at ss, 85 C gives 28.04 ns again against 28 ns. That miss is listed in the README's crossings table and stays open; the three sign-off corners give 22.0 to 23.0 ns.
+The two-unit mirror did not stand. With it and with soar_clkbuf without its power-down hold, convert stopped with a time step too small at 531 ns at ff_hot and at 547 ns at ss_cold, while the one-unit mirror ran through at all three corners with 0 code errors (ss_cold for the first time, valid 125.19 ns after pd release, least line swing 348.5 mV; scratch copies of `signoff sim signoff/soar.toml convert`, schematic). The mirror is back at one unit, and the crossing at ss, 85 C gives 28.04 ns again against 28 ns. Then the mirror's PMOS gates were shortened from 1 um to 0.5 um at the same W/L, a quarter of the gate area on the same one unit. That gave 27.34 ns at ss, 85 C and 21.5 to 22.4 ns at the three corners, with the ladder current unchanged (0.890 mA at tt), and convert ran through at all three corners with 0 code errors together with the preamplifier change of entry 39 (scratch copies of `signoff sim signoff/soar.toml startup` and `convert`, schematic).
 
 34. Group-delay spread, attempt 2: the stage-2 Miller term
 -----------------------------------------------------------
@@ -215,7 +215,7 @@ headroom now steps both clock phases and the five input levels in one transient,
 39. Peaking at fast and cold
 ----------------------------
 
-In `make crossings` the stability bench gave 1.16 dB of peaking at ff, 0 C and 3.465 V against 1 dB, with the 2.4 fF capacitors across the quad's degeneration. In scratch runs 1.7 fF gave 1.04 dB, 1.1 fF gave 0.94 dB, and no capacitor gave 0.76 dB there, 0.41 dB at tt and 8.23 GHz of least bandwidth at ss_cold without mismatch. The change has not been run through the other benches yet, so it is not in the netlist and the case stays open.
+In `make crossings` the stability bench gave 1.16 dB of peaking at ff, 0 C and 3.465 V against 1 dB, with the 2.4 fF capacitors across the quad's degeneration. In scratch runs 1.7 fF gave 1.04 dB, 1.1 fF gave 0.94 dB, and no capacitor gave 0.76 dB there, 0.41 dB at tt and 8.23 GHz of least bandwidth at ss_cold without mismatch. The capacitors are now gone. Without them the stability bench gave 0.28 to 0.41 dB at the three corners and at most 0.76 dB over the six crossings, frontend without mismatch 8.22 GHz at ss_cold, and convert 0 code errors at all three corners, each run about 15 % faster (scratch copies of `signoff sim`, schematic).
 
 40. Whole converter crawling with the clock hold
 ------------------------------------------------
