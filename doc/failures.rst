@@ -238,3 +238,8 @@ linearity now runs as one DC sweep of a counter source, and every input of the b
 frontend now trims through the same counter sweep as linearity (entry 42), which removes four of its twelve lone operating points, and took 39.6 CPU-seconds at tt without mismatch against 43.1 s before, with the same figures (10.772 GHz, 0.2625 ps). Its seven AC analyses each start their own operating point under gmin stepping, about 600 Newton iterations or 4.5 s each, and they are most of what is left against its 15 s. The cause was looked for in scratch runs at tt: the bias cell, L1 and ladder alone converge by plain Newton in 82 iterations, while the same with soar_clkbuf, with or without the bank, needs gmin stepping, and nodesets on all nineteen nodes of soar_clkbuf did not change that. ngspice's noopac option, which would reuse an operating point, holds only for a linear circuit.
 
 convert was profiled at tt with pauses in its transient (schematic). The first 361 ns took 10 s, the calibration clock alone from 361 to 510 ns 78 s, about 2 s a cycle, and the clocked part from 520 ns about 2.75 s a nanosecond, which makes about 860 s of its 1019 s. A relative tolerance of 1e-3 in convert alone, in place of the 1e-4 of every bench, ran about three times faster, but stopped with a time step too small at 527.8 ns at tt and ff_hot, at the clock buffer's CML output, and at 546.3 ns at ss_cold, at a stage-2 follower of channel 2's preamplifier, so the tolerance stays. convert (17 to 19 minutes a run), mismatch (13.5 minutes a sample), frontend and linearity stay over their budgets.
+
+44. Input quad in forward V_CB with slow passives
+-------------------------------------------------
+
+In `make crossings` on this landing's circuits (schematic, without mismatch), the headroom bench at ff with slow rppd and MIM, 0 C and 3.465 V gave 0.3238 V of forward V_CB at channel 7's input-quad signal device (xpre_7.xqa2) with the input 1 LSB beyond the negative end of the range and the clock low, against the project's 0.3 V row. The same combination found no operating point in the run before, so this is its first figure. The slow rppd raises the drop on the stage-1 loads, which lowers the collector that the quad's driven device sees. The case is listed and not yet mended; the nearest sign-off case, ff_hot at 0 C and 3.465 V, gives 0.2968 V.
