@@ -133,7 +133,7 @@ The architecture was reviewed twice before design work, from the specification a
    * - DR24
      - minor
      - trim_range gave the mean reach, which hides an asymmetric DAC.
-     - The smaller of the up and down reach about the untrimmed threshold, which lies halfway between the code-15 and code-16 thresholds.
+     - The smaller of the up and down reach about the untrimmed threshold, taken from the trimmed threshold less the trim code from zero trim in the channel's mean step.
      - linearity trim_range_mv over 30 samples; tests/test_linearity.tcl with an asymmetric DAC in both directions
    * - DR25
      - minor

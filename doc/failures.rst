@@ -198,7 +198,7 @@ frontend was rebuilt as a command bench that trims every channel first, as soar_
 - A quasi-static transient ramp found the thresholds within 0.06 mV in 3.2 s, but every change of code or cal mode stopped on a time step too small, unless backward Euler was used, which took 20 s.
 - An operating point with the clock at zero differential puts every slave in a known state, but needed 3200 to 3900 iterations.
 
-The benches need the bistable slave and the trim switching to stop sending the DC solver into gmin stepping, which is a change of bench structure still to be found. linearity kept its earlier form then; entry 42 gives the bench that closes DR24 and DR25.
+The benches need the bistable slave and the trim switching to stop sending the DC solver into gmin stepping, which is a change of bench structure still to be found. linearity kept its earlier form then; entry 42 gives what came of the next attempt.
 
 37. Clock path in power-down
 ----------------------------
@@ -227,15 +227,17 @@ With the power-down hold of entry 37 in soar_clkbuf, no run of convert or mismat
 
 The convert deck reads clk_ok high 0.07 ns after pd release at tt, before the detector in soar_clkbuf is biased, because soar_c2c's output is no longer held at vss. soar_cal looks at clk_ok only after its 8-cycle count, and from 40 ns after release to valid clk_ok read at least 1.1998 V at tt, at ff_hot and in both mismatch samples, so no figure changed. The level in the first nanoseconds still says nothing about the clock, and a held clock right after release has not been run.
 
-42. Static linearity as one paused sweep
-----------------------------------------
+42. Static benches as one paused sweep
+--------------------------------------
 
-linearity now runs as one DC sweep of a counter source, and every input of the bank is a table of the counter: the pins, each trim bit and the weights of the fixed codes 16, 15, 0 and 31. The sweep pauses only after each SAR decision, which is read at the master latch with the master tracking (DR25), and the untrimmed threshold is taken halfway between the code-15 and code-16 thresholds, so trim_range is the smaller of the reach up to code 31 and down to code 0 about it (DR24). Three things were met on the way, each in scratch runs at tt without mismatch (schematic). After any alter, ngspice sets every device up again at each resume of a paused analysis, about 0.5 s, which the profile showed in the PSP model's setup, so the bench cannot pause at every point. A trim bit moved from the last solution in steps of 0.3 V did not converge across the DAC's bit inverters and fell back to gmin stepping, three times a run, while steps of 0.1 V converged. The master's decision saturates within about 10 mV of its threshold, so on a 25 mV grid the cubic interpolation moved the thresholds by up to 2 mV against a 12.5 mV grid, and the 4 mV grid of before is kept. With only one gmin stepping a run, the bench takes 27 CPU-seconds at tt and 33 at ss_cold without mismatch (`signoff sim signoff/soar.toml linearity --samples 0`), against 46 s for the earlier form with two fewer sweeps, and still over its budget of 18 s. Most of what is left is the 120 ramp points of the trim bits and codes and the first operating point.
+linearity and then frontend were rebuilt as one DC sweep of a counter source, with every input of the bank a table of the counter (the pins, each trim bit, the weights of fixed codes 16, 15, 0 and 31), pausing only after each SAR decision, which was read at the master latch. Without mismatch it ran: 27 CPU-seconds at tt and 33 at ss_cold for linearity with five sweeps, against 46 s for the earlier form with three, and 39.6 s for frontend against 43.1 s, with the same figures (scratch copies of `signoff sim --samples 0`, schematic). Three things were met on the way. After any alter, ngspice sets every device up again at each resume of a paused analysis, about 0.5 s, which a profile showed in the PSP model's setup. A trim bit moved from the last solution in steps of 0.3 V did not converge across the DAC's bit inverters and fell back to gmin stepping, while steps of 0.1 V converged. And the master's decision saturates within about 10 mV of its threshold, so a cubic through a 25 mV grid moved the thresholds by up to 2 mV against a 12.5 mV grid.
+
+Under mismatch it did not stand. In the CI run of c17746e the point after a pause often fell back to gmin stepping, four to ten times a linearity run, and in linearity's tt sample 10 and frontend's ss_cold sample 2 that fallback found no operating point at all (gmin, source and transient stepping all failed). A Newton limit of 200, and apart from it a repeated point after each pause, each let the frontend sample run through, but with four or five fallbacks. Since a repeated point, with no input changed, also fell back, the cause lies in the device set-up at the resume rather than in the step of the input. The run was stopped, and both benches went back to their lone operating points, which every sample of the landed CI solved. linearity keeps its three sweeps and now reads each decision at the master latch with the master tracking, in the SAR and in the sweeps (DR25). Its untrimmed threshold is now the trimmed one less the trim code from zero trim (15.5) in the channel's mean step between codes 0 and 31, so an asymmetric DAC shows as a shorter reach one way (DR24); an exact zero-trim threshold would need sweeps at codes 15 and 16, and with them two more lone operating points.
 
 43. Bench budgets, the lone operating point and the clocked transient
 ---------------------------------------------------------------------
 
-frontend now trims through the same counter sweep as linearity (entry 42), which removes four of its twelve lone operating points, and took 39.6 CPU-seconds at tt without mismatch against 43.1 s before, with the same figures (10.772 GHz, 0.2625 ps). Its seven AC analyses each start their own operating point under gmin stepping, about 600 Newton iterations or 4.5 s each, and they are most of what is left against its 15 s. The cause was looked for in scratch runs at tt: the bias cell, L1 and ladder alone converge by plain Newton in 82 iterations, while the same with soar_clkbuf, with or without the bank, needs gmin stepping, and nodesets on all nineteen nodes of soar_clkbuf did not change that. ngspice's noopac option, which would reuse an operating point, holds only for a linear circuit.
+frontend's twelve lone operating points (five for the SAR, one for each channel's AC) each start under gmin stepping, about 600 Newton iterations or 4.5 s each, and they are most of its run against its 15 s. The cause was looked for in scratch runs at tt: the bias cell, L1 and ladder alone converge by plain Newton in 82 iterations, while the same with soar_clkbuf, with or without the bank, needs gmin stepping, and nodesets on all nineteen nodes of soar_clkbuf did not change that. ngspice's noopac option, which would reuse an operating point, holds only for a linear circuit.
 
 convert was profiled at tt with pauses in its transient (schematic). The first 361 ns took 10 s, the calibration clock alone from 361 to 510 ns 78 s, about 2 s a cycle, and the clocked part from 520 ns about 2.75 s a nanosecond, which makes about 860 s of its 1019 s. A relative tolerance of 1e-3 in convert alone, in place of the 1e-4 of every bench, ran about three times faster, but stopped with a time step too small at 527.8 ns at tt and ff_hot, at the clock buffer's CML output, and at 546.3 ns at ss_cold, at a stage-2 follower of channel 2's preamplifier, so the tolerance stays. convert (17 to 19 minutes a run), mismatch (13.5 minutes a sample), frontend and linearity stay over their budgets.
 

@@ -15,26 +15,13 @@ namespace eval frontend {
 # Deck
 # ---------------------------------------------------------------------------
 
-# The SAR trims every channel in cal mode, as soar_cal does, in one DC sweep
-# of the counter (scripts/trim.tcl), and the codes are held. With cal
-# released, each channel's AC is taken with the pins at its nominal
-# threshold, (k - 4) x 50 mV, where a trimmed channel balances. The source
-# sees half its swing at the pins. The counter stays at its last point,
-# where the bit tables hold the SAR's codes, and each AC starts its own
-# operating point.
+# The SAR trims every channel in cal mode, as soar_cal does, and the codes
+# are held. With cal released, each channel's AC is taken with the pins at
+# its nominal threshold, (k - 4) x 50 mV, where a trimmed channel balances.
+# The source sees half its swing at the pins.
 proc frontend::deck {includes vcc vdig} {
     variable channels
     variable sweep
-    set sar [trim::sar_schedule [trim::start {}]]
-    set rows [dict get $sar rows]
-    # one point with cal released, so the sweep has a point to resume to
-    lappend rows [lindex $rows end]
-    set count [llength $rows]
-    set controls [dict create]
-    foreach name [dict keys [lindex $rows 0]] {
-        dict set controls $name [lmap row $rows {dict get $row $name}]
-    }
-
     set lines [list "SOAR front end: trimmed channels at their thresholds, AC from a 50 ohm source"]
     foreach path $includes { lappend lines ".include $path" }
     set nodes {}
@@ -42,21 +29,16 @@ proc frontend::deck {includes vcc vdig} {
         lappend nodes "v(op$k)" "v(on$k)" "v(xlat_$k.mp)" "v(xlat_$k.mn)"
     }
     # Every lone operating point of the bank needs gmin stepping, so the
-    # plain Newton attempt before each AC's is skipped. The sweep's first
-    # point keeps it: with the bit tables, gmin stepping alone found no
-    # solution there at tt.
+    # plain Newton attempt before it is skipped.
     lappend lines \
         "Vcm cm 0 [expr {$vcc - 0.1}]" \
         "Vip ip cm dc 0 ac 0.5" \
         "Ein in cm cm ip 1" \
-        {*}[trim::drive_lines $controls {} $vdig] \
+        ".option noopiter" \
         ".control" \
         "save [join $nodes { }]" \
-        {*}[trim::sar_lines [dict get $sar marks] $count $vcc $vdig] \
-        "resume" \
-        "delete all" \
-        "alter vstep dc = [expr {$count - 1}]" \
-        "option noopiter" \
+        {*}[trim::search $vcc $vdig] \
+        {*}[trim::cal_lines 0 $vcc $vdig] \
         "set wr_singlescale" "set wr_vecnames"
     for {set k 1} {$k <= $channels} {incr k} {
         lappend lines \
@@ -96,7 +78,7 @@ proc frontend::main {} {
     global env
     variable channels
     set folder $env(SIGNOFF_DIR)
-    set includes [trim::includes 0]
+    set includes [trim::includes]
 
     for {set k 1} {$k <= $channels} {incr k} {
         file delete [file join $folder channel_$k.dat]

@@ -8,12 +8,35 @@ namespace eval trim {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable channels 7
     variable bits     {4 3 2 1 0}
-    variable ramp     12
 }
 
 # ---------------------------------------------------------------------------
 # Deck lines
 # ---------------------------------------------------------------------------
+
+# every channel at one code, or channel k at element k-1 of a list
+proc trim::code_lines {codes vdig} {
+    variable bits
+    variable channels
+    if {[llength $codes] == 1} {
+        set codes [lrepeat $channels $codes]
+    }
+    if {[llength $codes] != $channels} {
+        error "trim: $channels codes expected, got [llength $codes]"
+    }
+    set lines {}
+    for {set k 1} {$k <= $channels} {incr k} {
+        set code [lindex $codes $k-1]
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "trim: code '$code' of channel $k is not 0 to 31"
+        }
+        foreach bit $bits {
+            set level [expr {($code >> $bit) & 1 ? $vdig : 0}]
+            lappend lines "alter vt${k}_$bit dc = $level"
+        }
+    }
+    return $lines
+}
 
 # Cal mode also turns on the DAC's half step through cald.
 proc trim::cal_lines {on vcc vdig} {
@@ -35,129 +58,27 @@ proc trim::decision {k} {
 # ---------------------------------------------------------------------------
 # Search
 # ---------------------------------------------------------------------------
-# A bench that trims runs as one DC sweep of a counter source, vstep, whose
-# points carry the solution from one to the next, where every lone operating
-# point of the bank starts again with gmin stepping. Each trim bit is a
-# B-source of tables of the counter. The sweep pauses after each decision,
-# because the next trim depends on it, and ngspice sets every device up
-# again at each resume after an alter (about 0.5 s), so it pauses nowhere
-# else.
 
-# The SAR part of a counter schedule, as soar_cal runs it: cal mode, all
-# channels at once, code 16 first, each bit set and kept while the decision
-# says the threshold is still low. Rows are dicts of control values, one a
-# point, starting from the dict now with up_4 = 1 and wtrim = 1. up_B sets
-# bit B and dn_B clears it where it decided low. Marks: sar_B, the point of
-# bit B's decision, and release, the last point, after which cal is
-# released. A bit moves in ramp points of equal steps, because the DAC's bit
-# inverters did not converge from the last solution across their threshold
-# in steps of 0.3 V and fell back to gmin stepping, while steps of 0.1 V
-# converged.
-proc trim::sar_schedule {now} {
-    variable bits
-    variable ramp
-    set rows [list $now]
-    set marks [dict create sar_4 0]
-    set previous 4
-    foreach bit [concat [lrange $bits 1 end] release] {
-        for {set i 1} {$i <= $ramp} {incr i} {
-            if {$bit ne "release"} {
-                dict set now up_$bit [expr {double($i) / $ramp}]
-            }
-            dict set now dn_$previous [expr {double($i) / $ramp}]
-            lappend rows $now
-        }
-        if {$bit eq "release"} {
-            dict set marks release [expr {[llength $rows] - 1}]
-        } else {
-            dict set marks sar_$bit [expr {[llength $rows] - 1}]
-        }
-        set previous $bit
-    }
-    return [dict create rows $rows marks $marks now $now]
-}
-
-# the first row of a schedule: code 16 under wtrim, every other control 0
-proc trim::start {names} {
-    variable bits
-    set now [dict create]
-    foreach name $names { dict set now $name 0.0 }
-    foreach bit $bits {
-        dict set now up_$bit 0.0
-        dict set now dn_$bit 0.0
-    }
-    dict set now wtrim 1.0
-    dict set now up_4 1.0
-    return $now
-}
-
-# a control as a B-source table of the counter
-proc trim::table {values} {
-    set pairs {}
-    set index 0
-    foreach value $values {
-        lappend pairs $index [format %.6g $value]
-        incr index
-    }
-    return "pwl(v(step), [join $pairs {, }])"
-}
-
-# The counter, a node c_NAME for every control but vip, and the trim bits.
-# Bit B of channel K is the SAR's level under wtrim plus each fixed code C
-# with the bit set under its weight wC; clr_K_B is 1 once the bit decided
-# low.
-proc trim::drive_lines {controls fixed vdig} {
+# The SAR as soar_cal runs it: cal mode, all channels at once, bits from the
+# top, each bit set and kept while the decision says the threshold is still
+# low. One operating point a bit. The codes stay set and cal stays on.
+proc trim::search {vcc vdig} {
     variable bits
     variable channels
-    set lines [list "Vstep step 0 0" "Rstep step 0 1k"]
-    dict for {name values} $controls {
-        if {$name ne "vip"} {
-            lappend lines "Bc_$name c_$name 0 v = [trim::table $values]"
-        }
-    }
-    for {set k 1} {$k <= $channels} {incr k} {
-        foreach bit $bits {
-            set terms [list "v(c_wtrim)*(v(c_up_$bit)-v(clr_${k}_$bit)*v(c_dn_$bit))"]
-            foreach code $fixed {
-                if {($code >> $bit) & 1} { lappend terms "v(c_w$code)" }
-            }
-            lappend lines "Vclr_${k}_$bit clr_${k}_$bit 0 dc 0" \
-                "Bt${k}_$bit b${k}_$bit vss v = $vdig*([join $terms +])"
-        }
-    }
-    return $lines
-}
-
-# Control lines from cal mode to the pause at release, where cal is let go.
-# The decisions are printed to figures.log as sar_K_B.
-proc trim::sar_lines {marks count vcc vdig} {
-    variable bits
-    variable channels
-    set lines [concat [trim::cal_lines 1 $vcc $vdig] \
-        [list "stop after 1" "dc vstep 0 [expr {$count - 1}] 1"]]
-    set at 0
+    set lines [concat [trim::cal_lines 1 $vcc $vdig] [trim::code_lines 16 $vdig]]
     foreach bit $bits {
-        set mark [dict get $marks sar_$bit]
-        if {$mark > $at} {
-            lappend lines "step [expr {$mark - $at}]"
-            set at $mark
-        }
+        lappend lines "op"
         for {set k 1} {$k <= $channels} {incr k} {
-            lappend lines "let d = [trim::decision $k]"
-            if {$mark == 0} {
-                lappend lines "let sar_${k}_$bit = d"
-            } else {
-                lappend lines "let sar_${k}_$bit = d\[$mark\]"
+            lappend lines "let sar_${k}_$bit = [trim::decision $k]" \
+                "print sar_${k}_$bit >> figures.log" \
+                "if sar_${k}_$bit lt 0" "alter vt${k}_$bit dc = 0" "end"
+        }
+        if {$bit > 0} {
+            for {set k 1} {$k <= $channels} {incr k} {
+                lappend lines "alter vt${k}_[expr {$bit - 1}] dc = $vdig"
             }
-            lappend lines "print sar_${k}_$bit >> figures.log" \
-                "if sar_${k}_$bit lt 0" "alter vclr_${k}_$bit dc = 1" "end"
         }
     }
-    set release [dict get $marks release]
-    if {$release > $at} {
-        lappend lines "step [expr {$release - $at}]"
-    }
-    lappend lines {*}[trim::cal_lines 0 $vcc $vdig]
     return $lines
 }
 
@@ -190,18 +111,15 @@ proc trim::codes {figures} {
 # Simulation
 # ---------------------------------------------------------------------------
 
-# models, blocks, kit cells and the bank around them, with the bank's trim
-# bit sources unless the deck drives the bits itself
-proc trim::includes {{bits 1}} {
+# models, blocks, kit cells and the bank around them, with its trim bit
+# sources
+proc trim::includes {} {
     global env
     variable root
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set paths [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
-        [file join $root bench core.inc] [file join $root bench bank.inc]]
-    if {$bits} {
-        lappend paths [file join $root bench bits.inc]
-    }
-    return $paths
+    return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
+        [file join $root bench core.inc] [file join $root bench bank.inc] \
+        [file join $root bench bits.inc]]
 }
 
 proc trim::expected {measure patterns} {

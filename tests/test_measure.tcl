@@ -234,36 +234,3 @@ harness::fails bandwidth_garbled {measure::bandwidth {1e8 1e9 1e10} {1.0 x 0.1}}
 harness::fails delay_off_grid    {measure::group_delay {0.9e9 1.1e9 1.2e9} {0 -1 -2} 1e9}
 harness::fails delay_at_edge     {measure::group_delay {1e9 1.1e9 1.2e9} {0 -1 -2} 1e9}
 harness::fails delay_short       {measure::group_delay {0.9e9 1e9 1.1e9} {0 -1} 1e9}
-
-# zero crossing of a sweep: a tanh about 37.3 mV, as steep as the master
-# latch's decision, on a 4 mV grid in both directions
-proc tanh_sweep {centre width step direction} {
-    set xs {}
-    set ys {}
-    for {set i 0} {$i <= 125} {incr i} {
-        set x [expr {-0.25 + $step * $i}]
-        lappend xs $x
-        lappend ys [expr {0.2 * tanh(($x - $centre) / $width)}]
-    }
-    if {$direction eq "down"} {
-        return [list [lreverse $xs] [lreverse [lmap y $ys {expr {-$y}}]]]
-    }
-    return [list $xs $ys]
-}
-harness::near zero_crossing_up    {measure::zero_crossing {*}[tanh_sweep 0.0373 0.005 0.004 up]} 0.0373 5e-5
-harness::near zero_crossing_down  {measure::zero_crossing {*}[tanh_sweep 0.0373 0.005 0.004 down]} 0.0373 5e-5
-harness::near zero_crossing_neg   {measure::zero_crossing {*}[tanh_sweep -0.1481 0.005 0.004 up]} -0.1481 5e-5
-# a falling crossing is found at the same level as a rising one
-harness::near zero_crossing_sign  {measure::zero_crossing {*}[tanh_sweep 0.0373 -0.005 0.004 up]} 0.0373 5e-5
-# the cubic, not a straight line (0.01281): a parabola through zero at 0.013
-harness::near zero_crossing_cubic {measure::zero_crossing {0 0.01 0.02 0.03} {-0.01209 -0.00309 0.00791 0.02091}} 0.013 1e-9
-# a crossing in the first and in the last interval
-harness::near zero_crossing_first {measure::zero_crossing {0 1 2 3 4} {-1 1 3 5 7}} 0.5 1e-9
-harness::near zero_crossing_last  {measure::zero_crossing {0 1 2 3 4} {-7 -5 -3 -1 1}} 3.5 1e-9
-# no sign change gives no level; two sign changes, a garbled value, a
-# short sweep or unequal lists fail
-harness::check zero_crossing_none {measure::zero_crossing {0 1 2 3} {1 2 3 4}} ""
-harness::fails zero_crossing_two  {measure::zero_crossing {0 1 2 3 4} {-1 1 2 -1 -2}}
-harness::fails zero_crossing_text {measure::zero_crossing {0 1 2 3} {-1 nan 1 2}}
-harness::fails zero_crossing_few  {measure::zero_crossing {0 1} {-1 1}}
-harness::fails zero_crossing_len  {measure::zero_crossing {0 1 2 3} {-1 1 2}}

@@ -29,40 +29,21 @@ harness::fails trim_missing     {trim::codes [measure::figures [string map {"sar
 harness::fails trim_garbled     {trim::codes [measure::figures [string map {"sar_3_0 = 0.1" "sar_3_0 = failed"} [sar_text $sar]]]}
 harness::fails trim_twice       {trim::codes [measure::figures "[sar_text $sar]sar_1_4 = 0.2\n"]}
 
-# the SAR schedule: code 16 first, each bit set in ramp steps while the one
-# above is cleared where it decided low, the decisions from the top
-set sar [trim::sar_schedule [trim::start {}]]
-set rows [dict get $sar rows]
-set marks [dict get $sar marks]
-set ramp $trim::ramp
-harness::check trim_first       {dict get [lindex $rows 0] up_4} 1.0
-harness::check trim_first_rest  {lmap b {3 2 1 0} {dict get [lindex $rows 0] up_$b}} {0.0 0.0 0.0 0.0}
-harness::check trim_marks       {lmap b {4 3 2 1 0} {dict get $marks sar_$b}} [list 0 $ramp [expr {2 * $ramp}] [expr {3 * $ramp}] [expr {4 * $ramp}]]
-harness::check trim_release     {dict get $marks release} [expr {5 * $ramp}]
-harness::near  trim_ramp        {dict get [lindex $rows 1] up_3} [expr {1.0 / $ramp}] 1e-12
-harness::near  trim_clear       {dict get [lindex $rows 1] dn_4} [expr {1.0 / $ramp}] 1e-12
-harness::check trim_set_at_mark {list [dict get [lindex $rows [dict get $marks sar_2]] up_2] [dict get [lindex $rows [dict get $marks sar_2]] dn_3] [dict get [lindex $rows [dict get $marks sar_2]] dn_2]} {1.0 1.0 0.0}
-# steps of at most 0.1 V of a 1.2 V bit
-harness::check trim_ramp_step   {expr {1.2 / $ramp <= 0.1 + 1e-12}} 1
+# code lines
+harness::check trim_code_26     {lrange [trim::code_lines 26 1.2] 0 4} {{alter vt1_4 dc = 1.2} {alter vt1_3 dc = 1.2} {alter vt1_2 dc = 0} {alter vt1_1 dc = 1.2} {alter vt1_0 dc = 0}}
+harness::check trim_code_each   {lindex [trim::code_lines {0 0 0 0 0 0 1} 1.2] end} {alter vt7_0 dc = 1.2}
+harness::fails trim_code_range  {trim::code_lines 32 1.2}
+harness::fails trim_code_count  {trim::code_lines {1 2 3} 1.2}
 
-# drive lines: the bit of a channel from the SAR, fixed code 16 with it
-set drive [trim::drive_lines [dict create vip {0 0} wtrim {1 1} up_4 {1 1} dn_4 {0 1} w16 {0 0}] {16} 1.2]
-harness::check trim_drive_bit   {lsearch -inline $drive "Bt3_4 *"} {Bt3_4 b3_4 vss v = 1.2*(v(c_wtrim)*(v(c_up_4)-v(clr_3_4)*v(c_dn_4))+v(c_w16))}
-harness::check trim_drive_low   {lsearch -inline $drive "Bt3_3 *"} {Bt3_3 b3_3 vss v = 1.2*(v(c_wtrim)*(v(c_up_3)-v(clr_3_3)*v(c_dn_3)))}
-harness::check trim_drive_table {lsearch -inline $drive "Bc_dn_4 *"} {Bc_dn_4 c_dn_4 0 v = pwl(v(step), 0, 0, 1, 1)}
-harness::check trim_drive_vip   {lsearch -inline $drive "Bc_vip *"} {}
-
-# control lines: cal mode with its half step, one pause a bit from the top,
-# the decision at the master latch, cal released at the end
-set search [trim::sar_lines $marks [expr {[dict get $marks release] + 1}] 3.3 1.2]
+# the search: cal mode with its half step, code 16 first, one operating
+# point a bit from the top, the decision at the master latch
+set search [trim::search 3.3 1.2]
 harness::check trim_cal         {lrange $search 0 2} {{alter vcal dc = 3.3} {alter vcalb dc = 0} {alter vcald dc = 1.2}}
-harness::check trim_steps       {lsearch -all -inline $search "step *"} [lrepeat 5 "step $ramp"]
+harness::check trim_start       {lsearch -inline -all $search {alter vt4_* dc = 1.2}} {{alter vt4_4 dc = 1.2} {alter vt4_3 dc = 1.2} {alter vt4_2 dc = 1.2} {alter vt4_1 dc = 1.2} {alter vt4_0 dc = 1.2}}
+harness::check trim_ops         {llength [lsearch -all $search op]} 5
 harness::check trim_order       {expr {[lsearch $search "let sar_1_4 = *"] < [lsearch $search "let sar_1_3 = *"]}} 1
-harness::check trim_master      {lindex $search [expr {[lsearch $search "let sar_2_1 = *"] - 1}]} {let d = v(xlat_2.mp) - v(xlat_2.mn)}
-harness::check trim_index       {lsearch -inline $search "let sar_2_1 = *"} "let sar_2_1 = d\[[dict get $marks sar_1]\]"
-harness::check trim_scalar      {lsearch -inline $search "let sar_2_4 = *"} {let sar_2_4 = d}
-harness::check trim_keep        {lrange $search [lsearch $search "if sar_5_2 lt 0"] [expr {[lsearch $search "if sar_5_2 lt 0"] + 2}]} {{if sar_5_2 lt 0} {alter vclr_5_2 dc = 1} end}
-harness::check trim_let_go      {lrange $search end-2 end} {{alter vcal dc = 0} {alter vcalb dc = 3.3} {alter vcald dc = 0}}
+harness::check trim_master      {lsearch -inline $search "let sar_2_1 = *"} {let sar_2_1 = v(xlat_2.mp) - v(xlat_2.mn)}
+harness::check trim_clear       {lrange $search [lsearch $search "if sar_5_2 lt 0"] [expr {[lsearch $search "if sar_5_2 lt 0"] + 2}]} {{if sar_5_2 lt 0} {alter vt5_2 dc = 0} end}
 
 # a measure that a deck expects to fail passes, any other error does not
 set folder [harness::scratch]
