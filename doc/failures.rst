@@ -239,7 +239,7 @@ Under mismatch it did not stand. In the CI run of c17746e the point after a paus
 
 frontend's twelve lone operating points (five for the SAR, one for each channel's AC) each start under gmin stepping, about 600 Newton iterations or 4.5 s each, and they are most of its run against its 15 s. The cause was looked for in scratch runs at tt: the bias cell, L1 and ladder alone converge by plain Newton in 82 iterations, while the same with soar_clkbuf, with or without the bank, needs gmin stepping, and nodesets on all nineteen nodes of soar_clkbuf did not change that. ngspice's noopac option, which would reuse an operating point, holds only for a linear circuit.
 
-convert was profiled at tt with pauses in its transient (schematic). The first 361 ns took 10 s, the calibration clock alone from 361 to 510 ns 78 s, about 2 s a cycle, and the clocked part from 520 ns about 2.75 s a nanosecond, which makes about 860 s of its 1019 s. A relative tolerance of 1e-3 in convert alone, in place of the 1e-4 of every bench, ran about three times faster, but stopped with a time step too small at 527.8 ns at tt and ff_hot, at the clock buffer's CML output, and at 546.3 ns at ss_cold, at a stage-2 follower of channel 2's preamplifier, so the tolerance stays. convert (17 to 19 minutes a run), mismatch (13.5 minutes a sample), frontend and linearity stay over their budgets.
+convert was profiled at tt with pauses in its transient (schematic). The first 361 ns took 10 s, the calibration clock alone from 361 to 510 ns 78 s, about 2 s a cycle, and the clocked part from 520 ns about 2.75 s a nanosecond, which makes about 860 s of its 1019 s. A relative tolerance of 1e-3 in convert alone, in place of the 1e-4 of every bench, ran about three times faster, but stopped with a time step too small at 527.8 ns at tt and ff_hot, at the clock buffer's CML output, and at 546.3 ns at ss_cold, at a stage-2 follower of channel 2's preamplifier, so the tolerance stays. convert (17 to 19 minutes a run with the preamplifier's degeneration capacitors, 11 to 14 minutes without them in the CI run of 7300bdb), mismatch (13.5 and then 10 minutes a sample), frontend and linearity stay over their budgets, and that CI run used 243.5 CPU-minutes against 130.
 
 44. Input quad in forward V_CB with slow passives
 -------------------------------------------------

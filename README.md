@@ -19,20 +19,20 @@ The table lists each row of the specification with its worst figure over the thr
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| bandwidth | at least 5 GHz | 8.91 GHz (ss_cold) | frontend | met |
-| group_delay_spread | at most 5 ps, 30 samples | 3.07 ps (ss_cold) | frontend | met |
-| stability | at most 1.0 dB | 0.77 dB (tt) | stability | met |
-| headroom | at most 5 % | 3.14 % (ss_cold) | headroom | met |
-| transition_error | at most 0.2 LSB, 30 samples | 0.069 LSB (ss_cold) | linearity | met |
-| offset_before_trim | reported | 51.0 mV worst | linearity | reported |
-| converter_offset | reported | -0.40 to 0.47 LSB | linearity | reported |
-| converter_gain_error | reported | -5.8 to 7.6 % | linearity | reported |
+| bandwidth | at least 5 GHz | 8.23 GHz (ss_cold) | frontend | met |
+| group_delay_spread | at most 5 ps, 30 samples | 3.12 ps (ss_cold) | frontend | met |
+| stability | at most 1.0 dB | 0.41 dB (tt) | stability | met |
+| headroom | at most 5 % | 3.00 % (ss_cold) | headroom | met |
+| transition_error | at most 0.2 LSB, 30 samples | 0.072 LSB (ss_cold) | linearity | met |
+| offset_before_trim | reported | 61.3 mV worst | linearity | reported |
+| converter_offset | reported | -0.41 to 0.46 LSB | linearity | reported |
+| converter_gain_error | reported | -6.1 to 7.3 % | linearity | reported |
 | conversion_typical | 0 code errors at tt | 0 | convert | met |
-| conversion | 0 code errors | 0 at tt and ff_hot, no figure at ss_cold | convert | pending |
-| wake_up | at most 150 ns | 125.2 ns (tt, ff_hot), no figure at ss_cold | convert | pending |
-| active_power | at most 200 mW at tt | 172.3 mW | convert | met |
-| power_down_current | at most 20 uA at ff_hot | 6.96 uA | pdcurrent | met |
-| bias_startup | at most 150 ns | 7.7 ns (ss_cold) | startup | met |
+| conversion | 0 code errors | 0 at every corner | convert | met |
+| wake_up | at most 150 ns | 125.19 ns (ss_cold) | convert | met |
+| active_power | at most 200 mW at tt | 173.1 mW | convert | met |
+| power_down_current | at most 20 uA at ff_hot | 4.12 uA | pdcurrent | met |
+| bias_startup | at most 150 ns | 7.3 ns (ss_cold) | startup | met |
 | model_enob, model_agreement | at least 2.6 bit, at most 0.1 LSB | none | model, not built | pending |
 | logic_reset | no unknown output | 0 | logic | met |
 | logic_bench | 0 failures | none | bench around the model, not built | pending |
@@ -47,18 +47,20 @@ The project's own rows are held at every corner unless a sample count is given.
 | latch_swing | at least 250 mV | 334 mV (ff_hot) | latch |
 | latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
 | c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
-| bias_settle | at most 28 ns | 17.6 ns (ff_hot) | startup |
-| trim_range | at least 45 mV, 30 samples | 46.7 mV (ff_hot) | linearity |
-| clock_swing | at least 250 mV | 295 mV (ff_hot) | clock |
-| clkok_running, clkok_drop | clk_ok high when running, low within 10 ns | 1, 3.26 ns (ss_cold) | clock |
+| bias_settle | at most 28 ns | 22.4 ns (ss_cold) | startup |
+| trim_range | at least 45 mV, 30 samples | 45.7 mV (ff_hot) | linearity |
+| clock_swing | at least 250 mV | 296 mV (ff_hot) | clock |
+| clkok_running, clkok_drop | clk_ok high when running, low within 10 ns | 1, 3.24 ns (ss_cold) | clock |
 | por_vcc_low, por_vcc_high | release from 2.7 to 3.05 V | 2.80 to 2.95 V | por |
 | por_vdd_low, por_vdd_high | release from 0.85 to 1.05 V | 0.95 to 1.01 V | por |
 | por_current, por_brownout | at most 2 uA, asserts again below 2.7 V | 1.58 uA (ff_hot), 1 | por |
 | lvlshift_delay | at most 2 ns into 0.5 pF | 1.07 ns (ss_cold) | lvlshift |
-| output_swing | at least 250 mV a line | 339 mV (ff_hot), no figure at ss_cold (pending) | convert |
+| output_swing | at least 250 mV a line | 339 mV (ff_hot) | convert |
 | cal_test | 0 failed cases | 0 | logic |
-| trim_residual | at most 0.2 LSB, 2 samples at tt | 0.054 LSB | mismatch |
-| trim_spread | at least 6 steps, 2 samples at tt | 10 and 14 | mismatch |
+| trim_residual | at most 0.2 LSB, 2 samples at tt | 0.067 LSB | mismatch |
+| trim_spread | at least 6 steps, 2 samples at tt | 10 and 15 | mismatch |
+
+linearity reads every decision at the master latch with the master tracking, as soar_cal does. trim_range is the smaller of the reach to code 31 and to code 0 about the untrimmed threshold, which is taken from the trimmed threshold less the channel's trim code from zero trim in its mean step, so offset_before_trim is that threshold's distance from ideal.
 
 The whole-converter bench, convert, runs the converter from a supply ramp with the calibration logic co-simulated in Icarus behind kit standard cells. In it the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is covered by the logic's own Icarus test. Its power figure does not contain the co-simulated logic's own power. pdcurrent holds the macro in power-down with both clocks running and the whole of soar_cal as kit standard cells in transistors, synthesised by Yosys at build time, with the power-up count taken as ended by an initial condition on its done flop.
 
@@ -112,7 +114,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list. The CI runs of this landing took 40 and 52 minutes on 8 cores, against the 45 minutes planned. The five whole-converter runs take 22 to 25 minutes each and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of this landing took 35.7 minutes on 8 cores and 243.5 CPU-minutes, against the 130 of the plan (SOAR architecture, section 8), so it does not yet fit two cores in 120 minutes. The five whole-converter runs took 10 to 14 minutes each in that run and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
