@@ -66,16 +66,16 @@ The whole-converter bench, convert, runs the converter from a supply ramp with t
 
 ## Crossings
 
-`make -j 3 crossings` runs each block's shortest bench without mismatch at six corners beyond the three of sign-off: ss at 0 C and 3.465 V, ff at 85 C and 3.135 V, ss at 85 C and 3.135 V, ff at 0 C and 3.465 V, and the two corners of crossings/passives.toml, in which rppd and MIM sit at the opposite extreme to the HBTs and MOS (ss with fast passives at 0 C and 3.135 V, ff with slow passives at 85 C and 3.465 V). frontend and linearity run there too, and headroom adds its own twelve supply and temperature combinations at each. The table gives the figures of the run made on this landing's circuits (`make -j 6 crossings`, schematic, without mismatch).
+`make -j 3 crossings` runs each block's shortest bench without mismatch at six corners beyond the three of sign-off: ss at 0 C and 3.465 V, ff at 85 C and 3.135 V, ss at 85 C and 3.135 V, ff at 0 C and 3.465 V, and the two corners of crossings/passives.toml, in which rppd and MIM sit at the opposite extreme to the HBTs and MOS (ss with fast passives at 0 C and 3.135 V, ff with slow passives at 85 C and 3.465 V). frontend and linearity run there too, and headroom adds its own twelve supply and temperature combinations at each. The table gives the figures of the run made on this landing's circuits (`make -j 6 crossings`, schematic, without mismatch). Its trim_range column comes from linearity run again at the six crossings after the bench took its present form (reading at the master latch, reach about the untrimmed threshold); the other columns, gain error among them, did not change at the printed precision.
 
 | Crossing | Least bandwidth | Peaking | bias_settle | trim_range | Worst V_CE, V_CB | Gain error |
 |---|---|---|---|---|---|---|
-| ss, 0 C, 3.465 V | 9.01 GHz | 0.37 dB | 22.2 ns | 56.7 mV | 1.442 V, 0.251 V | +7.4 % |
-| ff, 85 C, 3.135 V | 10.04 GHz | 0.30 dB | 22.2 ns | 47.3 mV | 1.396 V, 0.236 V | -9.8 % |
-| ss, 85 C | 6.64 GHz | 0.09 dB | 27.3 ns | 48.9 mV | 1.323 V, 0.225 V | -14.0 % |
-| ff, 0 C | 14.34 GHz | 0.76 dB | 18.2 ns | 56.0 mV | 1.454 V, 0.297 V | +13.7 % |
-| ss, fast passives | 8.34 GHz | 0.34 dB | 18.6 ns | 49.6 mV | 1.453 V, 0.255 V | -0.8 % |
-| ff, slow passives | 10.38 GHz | 0.33 dB | 26.5 ns | 49.9 mV | 1.453 V, 0.324 V, missed | -2.9 % |
+| ss, 0 C, 3.465 V | 9.01 GHz | 0.37 dB | 22.2 ns | 55.0 mV | 1.442 V, 0.251 V | +7.4 % |
+| ff, 85 C, 3.135 V | 10.04 GHz | 0.30 dB | 22.2 ns | 47.0 mV | 1.396 V, 0.236 V | -9.8 % |
+| ss, 85 C | 6.64 GHz | 0.09 dB | 27.3 ns | 47.8 mV | 1.323 V, 0.225 V | -14.0 % |
+| ff, 0 C | 14.34 GHz | 0.76 dB | 18.2 ns | 55.5 mV | 1.454 V, 0.297 V | +13.7 % |
+| ss, fast passives | 8.34 GHz | 0.34 dB | 18.6 ns | 47.6 mV | 1.453 V, 0.255 V | -0.8 % |
+| ff, slow passives | 10.38 GHz | 0.33 dB | 26.5 ns | 49.6 mV | 1.453 V, 0.324 V, missed | -2.9 % |
 
 Every other row of the latch, clock, por and lvlshift benches was met at every crossing, and linearity's transition error stayed below 0.001 LSB without mismatch. One case is open. With slow passives at ff, 0 C and 3.465 V, channel 7's input-quad signal device reaches 0.324 V of forward V_CB with the input 1 LSB beyond the negative end of the range, against the project's 0.3 V (hbt_vcb). That combination found no operating point in the earlier run, so it gave no figure before; it is listed in doc/failures.rst, entry 44. The converter's gain error follows VBE over temperature, because the ladder current is VBE over an rppd, and is reported only.
 
