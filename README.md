@@ -66,7 +66,7 @@ The whole-converter bench, convert, runs the converter from a supply ramp with t
 
 ## Crossings
 
-`make -j 3 crossings` runs each block's shortest bench without mismatch at six corners beyond the three of sign-off: ss at 0 C and 3.465 V, ff at 85 C and 3.135 V, ss at 85 C and 3.135 V, ff at 0 C and 3.465 V, and the two corners of crossings/passives.toml, in which rppd and MIM sit at the opposite extreme to the HBTs and MOS (ss with fast passives at 0 C and 3.135 V, ff with slow passives at 85 C and 3.465 V). frontend and linearity run there too, and headroom adds its own twelve supply and temperature combinations at each. The table gives the figures of the run made on this landing's circuits (`make -j 6 crossings`, schematic, without mismatch). Its trim_range column comes from linearity run again at the six crossings after the bench took its present form (reading at the master latch, reach about the untrimmed threshold); the other columns, gain error among them, did not change at the printed precision.
+`make -j 3 crossings` runs each block's shortest bench without mismatch at six corners beyond the three of sign-off: ss at 0 C and 3.465 V, ff at 85 C and 3.135 V, ss at 85 C and 3.135 V, ff at 0 C and 3.465 V, and the two corners of crossings/passives.toml, in which rppd and MIM sit at the opposite extreme to the HBTs and MOS (ss with fast passives at 0 C and 3.135 V, ff with slow passives at 85 C and 3.465 V). frontend and linearity run there too, and headroom adds its own twelve supply and temperature combinations at each. The table gives the figures of the run made on this landing's circuits (`make -j 6 crossings`, schematic, without mismatch). linearity and frontend were run again at the six crossings after they took their present form (SAR by lone operating points, linearity reading at the master latch with the reach about the untrimmed threshold). That changed the trim_range column, given here from the second run, and no other figure at the printed precision; the other benches did not change between the two runs.
 
 | Crossing | Least bandwidth | Peaking | bias_settle | trim_range | Worst V_CE, V_CB | Gain error |
 |---|---|---|---|---|---|---|
