@@ -2,8 +2,7 @@
 * bank.inc    seven comparator channels with loads, for benches
 * ---------------------------------------------------------------------------
 * Needs l1p l1n t0..t8 cal calb cald clkp clkn pdl nbias vcc vdd vss.
-* Trim bit K_B is the node bK_B, which bench/bits.inc drives from the
-* sources vtK_B (codes start at 16), or a bench from its own sources.
+* Trim codes start at 16 and are altered through the sources vtK_B.
 
 * channel 1
 Xl2_1   l1p l1n t1 t7 cal calb sp1 sn1 tp1 tn1 vcc vss nbias soar_l2
@@ -14,6 +13,11 @@ Xc2c_1  qp1 qn1 pdl dec1 vdd vcc vss nbias soar_c2c
 Xinv_1  decb1 dec1 vdd vss sg13g2_inv_1
 Cdp1    dp1 vss 150f
 Cdn1    dn1 vss 150f
+Vt1_4   b1_4 vss dc {vdig}
+Vt1_3   b1_3 vss dc 0
+Vt1_2   b1_2 vss dc 0
+Vt1_1   b1_1 vss dc 0
+Vt1_0   b1_0 vss dc 0
 
 * channel 2
 Xl2_2   l1p l1n t2 t6 cal calb sp2 sn2 tp2 tn2 vcc vss nbias soar_l2
@@ -24,6 +28,11 @@ Xc2c_2  qp2 qn2 pdl dec2 vdd vcc vss nbias soar_c2c
 Xinv_2  decb2 dec2 vdd vss sg13g2_inv_1
 Cdp2    dp2 vss 150f
 Cdn2    dn2 vss 150f
+Vt2_4   b2_4 vss dc {vdig}
+Vt2_3   b2_3 vss dc 0
+Vt2_2   b2_2 vss dc 0
+Vt2_1   b2_1 vss dc 0
+Vt2_0   b2_0 vss dc 0
 
 * channel 3
 Xl2_3   l1p l1n t3 t5 cal calb sp3 sn3 tp3 tn3 vcc vss nbias soar_l2
@@ -34,6 +43,11 @@ Xc2c_3  qp3 qn3 pdl dec3 vdd vcc vss nbias soar_c2c
 Xinv_3  decb3 dec3 vdd vss sg13g2_inv_1
 Cdp3    dp3 vss 150f
 Cdn3    dn3 vss 150f
+Vt3_4   b3_4 vss dc {vdig}
+Vt3_3   b3_3 vss dc 0
+Vt3_2   b3_2 vss dc 0
+Vt3_1   b3_1 vss dc 0
+Vt3_0   b3_0 vss dc 0
 
 * channel 4
 Xl2_4   l1p l1n t4 t4 cal calb sp4 sn4 tp4 tn4 vcc vss nbias soar_l2
@@ -44,6 +58,11 @@ Xc2c_4  qp4 qn4 pdl dec4 vdd vcc vss nbias soar_c2c
 Xinv_4  decb4 dec4 vdd vss sg13g2_inv_1
 Cdp4    dp4 vss 150f
 Cdn4    dn4 vss 150f
+Vt4_4   b4_4 vss dc {vdig}
+Vt4_3   b4_3 vss dc 0
+Vt4_2   b4_2 vss dc 0
+Vt4_1   b4_1 vss dc 0
+Vt4_0   b4_0 vss dc 0
 
 * channel 5
 Xl2_5   l1p l1n t5 t3 cal calb sp5 sn5 tp5 tn5 vcc vss nbias soar_l2
@@ -54,6 +73,11 @@ Xc2c_5  qp5 qn5 pdl dec5 vdd vcc vss nbias soar_c2c
 Xinv_5  decb5 dec5 vdd vss sg13g2_inv_1
 Cdp5    dp5 vss 150f
 Cdn5    dn5 vss 150f
+Vt5_4   b5_4 vss dc {vdig}
+Vt5_3   b5_3 vss dc 0
+Vt5_2   b5_2 vss dc 0
+Vt5_1   b5_1 vss dc 0
+Vt5_0   b5_0 vss dc 0
 
 * channel 6
 Xl2_6   l1p l1n t6 t2 cal calb sp6 sn6 tp6 tn6 vcc vss nbias soar_l2
@@ -64,6 +88,11 @@ Xc2c_6  qp6 qn6 pdl dec6 vdd vcc vss nbias soar_c2c
 Xinv_6  decb6 dec6 vdd vss sg13g2_inv_1
 Cdp6    dp6 vss 150f
 Cdn6    dn6 vss 150f
+Vt6_4   b6_4 vss dc {vdig}
+Vt6_3   b6_3 vss dc 0
+Vt6_2   b6_2 vss dc 0
+Vt6_1   b6_1 vss dc 0
+Vt6_0   b6_0 vss dc 0
 
 * channel 7
 Xl2_7   l1p l1n t7 t1 cal calb sp7 sn7 tp7 tn7 vcc vss nbias soar_l2
@@ -74,3 +103,8 @@ Xc2c_7  qp7 qn7 pdl dec7 vdd vcc vss nbias soar_c2c
 Xinv_7  decb7 dec7 vdd vss sg13g2_inv_1
 Cdp7    dp7 vss 150f
 Cdn7    dn7 vss 150f
+Vt7_4   b7_4 vss dc {vdig}
+Vt7_3   b7_3 vss dc 0
+Vt7_2   b7_2 vss dc 0
+Vt7_1   b7_1 vss dc 0
+Vt7_0   b7_0 vss dc 0

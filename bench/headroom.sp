@@ -5,7 +5,6 @@ SOAR headroom: every HBT and the stage-1 sinks over the input range plus 1 LSB
 
 .include bench/core.inc
 .include bench/bank.inc
-.include bench/bits.inc
 
 * ---------------------------------------------------------------------------
 * Input

@@ -111,15 +111,13 @@ proc trim::codes {figures} {
 # Simulation
 # ---------------------------------------------------------------------------
 
-# models, blocks, kit cells and the bank around them, with its trim bit
-# sources
+# models, blocks, kit cells and the bank around them
 proc trim::includes {} {
     global env
     variable root
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
-        [file join $root bench core.inc] [file join $root bench bank.inc] \
-        [file join $root bench bits.inc]]
+        [file join $root bench core.inc] [file join $root bench bank.inc]]
 }
 
 proc trim::expected {measure patterns} {
