@@ -15,7 +15,7 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of `signoff run signoff/soar.toml` on this landing. No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit 7300bdb (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml`). No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ Every other row of the latch, clock, por and lvlshift benches was met at every c
 
 ## Blocks
 
-Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. The currents below were read from a transient at tt.
+Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
 
 | Cell | Function | mA at tt |
 |---|---|---|
