@@ -232,7 +232,7 @@ The convert deck reads clk_ok high 0.07 ns after pd release at tt, before the de
 
 linearity and then frontend were rebuilt as one DC sweep of a counter source, with every input of the bank a table of the counter (the pins, each trim bit, the weights of fixed codes 16, 15, 0 and 31), pausing only after each SAR decision, which was read at the master latch. Without mismatch it ran: 27 CPU-seconds at tt and 33 at ss_cold for linearity with five sweeps, against 46 s for the earlier form with three, and 39.6 s for frontend against 43.1 s, with the same figures (scratch copies of `signoff sim --samples 0`, schematic). Three things were met on the way. After any alter, ngspice sets every device up again at each resume of a paused analysis, about 0.5 s, which a profile showed in the PSP model's setup. A trim bit moved from the last solution in steps of 0.3 V did not converge across the DAC's bit inverters and fell back to gmin stepping, while steps of 0.1 V converged. And the master's decision saturates within about 10 mV of its threshold, so a cubic through a 25 mV grid moved the thresholds by up to 2 mV against a 12.5 mV grid.
 
-Under mismatch it did not stand. In the CI run of c17746e the point after a pause often fell back to gmin stepping, four to ten times a linearity run, and in linearity's tt sample 10 and frontend's ss_cold sample 2 that fallback found no operating point at all (gmin, source and transient stepping all failed). A Newton limit of 200, and apart from it a repeated point after each pause, each let the frontend sample run through, but with four or five fallbacks. Since a repeated point, with no input changed, also fell back, the cause lies in the device set-up at the resume rather than in the step of the input. The run was stopped, and both benches went back to their lone operating points, which every sample of the landed CI solved. linearity keeps its three sweeps and now reads each decision at the master latch with the master tracking, in the SAR and in the sweeps (DR25). Its untrimmed threshold is now the trimmed one less the trim code from zero trim (15.5) in the channel's mean step between codes 0 and 31, so an asymmetric DAC shows as a shorter reach one way (DR24); an exact zero-trim threshold would need sweeps at codes 15 and 16, and with them two more lone operating points.
+Under mismatch it did not stand. In the CI run of c17746e the point after a pause often fell back to gmin stepping, four to ten times a linearity run, and in linearity's tt sample 10 and frontend's ss_cold sample 2 that fallback found no operating point at all (gmin, source and transient stepping all failed). A Newton limit of 200, and apart from it a repeated point after each pause, each let the frontend sample run through, but with four or five fallbacks. Since a repeated point, with no input changed, also fell back, the cause lies in the device set-up at the resume rather than in the step of the input. The run was stopped, and both benches went back to their lone operating points, which every sample solved in the landed CI and again in the CI run of 7300bdb. linearity keeps its three sweeps and now reads each decision at the master latch with the master tracking, in the SAR and in the sweeps (DR25). Its untrimmed threshold is now the trimmed one less the trim code from zero trim (15.5) in the channel's mean step between codes 0 and 31, so an asymmetric DAC shows as a shorter reach one way (DR24); an exact zero-trim threshold would need sweeps at codes 15 and 16, and with them two more lone operating points.
 
 43. Bench budgets, the lone operating point and the clocked transient
 ---------------------------------------------------------------------
@@ -244,4 +244,4 @@ convert was profiled at tt with pauses in its transient (schematic). The first 3
 44. Input quad in forward V_CB with slow passives
 -------------------------------------------------
 
-In `make crossings` on this landing's circuits (schematic, without mismatch), the headroom bench at ff with slow rppd and MIM, 0 C and 3.465 V gave 0.3238 V of forward V_CB at channel 7's input-quad signal device (xpre_7.xqa2) with the input 1 LSB beyond the negative end of the range and the clock low, against the project's 0.3 V row. The same combination found no operating point in the run before, so this is its first figure. The slow rppd raises the drop on the stage-1 loads, which lowers the collector that the quad's driven device sees. The case is listed and not yet mended; the nearest sign-off case, ff_hot at 0 C and 3.465 V, gives 0.2968 V.
+In `make crossings` on this landing's circuits (schematic, without mismatch), the headroom bench at ff with slow rppd and MIM, 0 C and 3.465 V gave 0.3238 V of forward V_CB at channel 7's input-quad signal device (xpre_7.xqa2) with the input 1 LSB beyond the negative end of the range and the clock low, against the project's 0.3 V row. The same combination found no operating point in the run before, so this is its first figure. Its cause has not been traced. The slow passives are what it has beyond the fast-and-cold crossing, which gives 0.2968 V at the same device and is also the worst sign-off case. The case is listed and not yet mended.
