@@ -15,7 +15,7 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit 7300bdb (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml`). No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit 7300bdb (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml`). The CI run of c57da05, after the bank's trim sources moved back into bench/bank.inc, gave every one of its 728 values the same. No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of this landing took 35.7 minutes on 8 cores and 243.5 CPU-minutes, against the 130 of the plan (SOAR architecture, section 8), so it does not yet fit two cores in 120 minutes. The five whole-converter runs took 10 to 14 minutes each in that run and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI runs of this landing took 35.7 minutes (7300bdb) and 37.3 minutes (c57da05) on 8 cores, with 243.5 and 251.6 CPU-minutes against the 130 of the plan (SOAR architecture, section 8), so CI does not yet fit two cores in 120 minutes. The five whole-converter runs took 10 to 14 minutes each in that run and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
