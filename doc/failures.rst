@@ -245,3 +245,15 @@ convert was profiled at tt with pauses in its transient (schematic). The first 3
 -------------------------------------------------
 
 In `make crossings` on this landing's circuits (schematic, without mismatch), the headroom bench at ff with slow rppd and MIM, 0 C and 3.465 V gave 0.3238 V of forward V_CB at channel 7's input-quad signal device (xpre_7.xqa2) with the input 1 LSB beyond the negative end of the range and the clock low, against the project's 0.3 V row. The same combination found no operating point in the run before, so this is its first figure. Its cause has not been traced. The slow passives are what it has beyond the fast-and-cold crossing, which gives 0.2968 V at the same device and is also the worst sign-off case. The case is listed and not yet mended.
+
+45. The lone operating point, attempt 4
+---------------------------------------
+
+A profile of linearity at tt without mismatch (scratch copy of the deck from `signoff sim --samples 0`, schematic, 35 CPU-seconds) put 26 s in its eight lone operating points: five for the SAR and one at the start of each of its three sweeps, each about 800 Newton iterations under dynamic gmin stepping at about 4 ms an iteration, most of it in the devices' load. The 125 later points of each sweep took about 1.6 s. Four ways round the lone point were tried at tt, and none is adopted:
+
+- Where plain Newton fails. The bias cell with L1 and the ladder already needs gmin stepping, and converges in 9 iterations with nodesets on the bias cell's eight nodes. Adding the channels, the preamplifiers then need nodesets on c1p and c1n, and soar_c2c on its mirror nodes, because every slave latch settles at its balanced point and soar_c2c with it. With those 92 nodesets, taken from the solved point, the bank converged in 13 iterations, 0.43 s against 3.3 s. The same values failed in tt sample 1, ss_cold sample 28 and ff_hot sample 18 (headers of the CI run of c57da05), and each fell back to gmin stepping, which with the nodesets took 4 to 14.6 s. Holding soar_c2c in power-down (pdl high) did not help either.
+- One DC sweep of the trim code. Every trim bit was a function of one swept source, ramped between codes in 12 steps of 0.1 V, so that one sweep gives each channel's decision at all 32 codes for the SAR to be read from. At tt sample 1 nearly every change of code fell back to gmin stepping, with singular-matrix warnings at the latch rails and the preamplifier's clamp node: 24407 iterations and 140 s for the 32 codes, 164 s with 8 steps a code. With pdl high, or a Newton limit of 200 a point, codes 12 to 20 still fell back at every change.
+- KLU in place of the sparse solver. It cut the time an iteration by about a quarter on one lone point, but in the whole linearity deck every SAR point came out at the same balanced decision and each sweep's measures failed.
+- A transient in cal mode with two changes of code, each through a 1 ns edge. It ran through both without a time step too small, but took 1520 time points and 16 s for 15 ns.
+
+With these and entries 36, 42 and 43, the static benches have four recorded attempts at their budgets. They stay over them; the CPU total of each CI run is given in its record.
