@@ -253,7 +253,7 @@ A profile of linearity at tt without mismatch (scratch copy of the deck from `si
 
 - Where plain Newton fails. The bias cell with L1 and the ladder already needs gmin stepping, and converges in 9 iterations with nodesets on the bias cell's eight nodes. Adding the channels, the preamplifiers then need nodesets on c1p and c1n, and soar_c2c on its mirror nodes, because every slave latch settles at its balanced point and soar_c2c with it. With those 92 nodesets, taken from the solved point, the bank converged in 13 iterations, 0.43 s against 3.3 s. The same values failed in tt sample 1, ss_cold sample 28 and ff_hot sample 18 (headers of the CI run of c57da05), and each fell back to gmin stepping, which with the nodesets took 4 to 14.6 s. Holding soar_c2c in power-down (pdl high) did not help either.
 - One DC sweep of the trim code. Every trim bit was a function of one swept source, ramped between codes in 12 steps of 0.1 V, so that one sweep gives each channel's decision at all 32 codes for the SAR to be read from. At tt sample 1 nearly every change of code fell back to gmin stepping, with singular-matrix warnings at the latch rails and the preamplifier's clamp node: 24407 iterations and 140 s for the 32 codes, 164 s with 8 steps a code. With pdl high, or a Newton limit of 200 a point, codes 12 to 20 still fell back at every change.
-- KLU in place of the sparse solver. It cut the time an iteration by about a quarter on one lone point, but in the whole linearity deck every SAR point came out at the same balanced decision and each sweep's measures failed.
+- KLU in place of the sparse solver. It cut the time an iteration by about a quarter on one lone point, but the whole linearity deck with it ran 77 s against 46 s, printed only the last SAR decision (-185.5 mV in every channel) and failed every sweep's measure, with a singular matrix at a latch's driver tail.
 - A transient in cal mode with two changes of code, each through a 1 ns edge. It ran through both without a time step too small, but took 1520 time points and 16 s for 15 ns.
 
 With these and entries 36, 42 and 43, the static benches have four recorded attempts at their budgets. They stay over them; the CPU total of each CI run is given in its record.
