@@ -4,9 +4,13 @@
 * Needs l1p l1n t0..t8 cal calb cald clkp clkn pdl nbias vcc vdd vss.
 * Trim codes start at 16 and are altered through the sources vtK_B.
 
+* level 2 and preamplifiers
+Xcore   l1p l1n t1 t7 t2 t6 t3 t5 t4 t4 t5 t3 t6 t2 t7 t1 cal calb
++ c1p1 c1n1 op1 on1 c1p2 c1n2 op2 on2 c1p3 c1n3 op3 on3 c1p4 c1n4 op4 on4
++ c1p5 c1n5 op5 on5 c1p6 c1n6 op6 on6 c1p7 c1n7 op7 on7
++ vcc vss nbias soar_core
+
 * channel 1
-Xl2_1   l1p l1n t1 t7 cal calb sp1 sn1 tp1 tn1 vcc vss nbias soar_l2
-Xpre_1  sp1 sn1 tp1 tn1 c1p1 c1n1 op1 on1 vcc vss nbias soar_preamp
 Xtrim_1 b1_4 b1_3 b1_2 b1_1 b1_0 cald c1p1 c1n1 vdd vcc vss nbias soar_trimdac
 Xlat_1  op1 on1 clkp clkn dp1 dn1 qp1 qn1 vcc vss nbias soar_latch
 Xc2c_1  qp1 qn1 pdl dec1 vdd vcc vss nbias soar_c2c
@@ -20,8 +24,6 @@ Vt1_1   b1_1 vss dc 0
 Vt1_0   b1_0 vss dc 0
 
 * channel 2
-Xl2_2   l1p l1n t2 t6 cal calb sp2 sn2 tp2 tn2 vcc vss nbias soar_l2
-Xpre_2  sp2 sn2 tp2 tn2 c1p2 c1n2 op2 on2 vcc vss nbias soar_preamp
 Xtrim_2 b2_4 b2_3 b2_2 b2_1 b2_0 cald c1p2 c1n2 vdd vcc vss nbias soar_trimdac
 Xlat_2  op2 on2 clkp clkn dp2 dn2 qp2 qn2 vcc vss nbias soar_latch
 Xc2c_2  qp2 qn2 pdl dec2 vdd vcc vss nbias soar_c2c
@@ -35,8 +37,6 @@ Vt2_1   b2_1 vss dc 0
 Vt2_0   b2_0 vss dc 0
 
 * channel 3
-Xl2_3   l1p l1n t3 t5 cal calb sp3 sn3 tp3 tn3 vcc vss nbias soar_l2
-Xpre_3  sp3 sn3 tp3 tn3 c1p3 c1n3 op3 on3 vcc vss nbias soar_preamp
 Xtrim_3 b3_4 b3_3 b3_2 b3_1 b3_0 cald c1p3 c1n3 vdd vcc vss nbias soar_trimdac
 Xlat_3  op3 on3 clkp clkn dp3 dn3 qp3 qn3 vcc vss nbias soar_latch
 Xc2c_3  qp3 qn3 pdl dec3 vdd vcc vss nbias soar_c2c
@@ -50,8 +50,6 @@ Vt3_1   b3_1 vss dc 0
 Vt3_0   b3_0 vss dc 0
 
 * channel 4
-Xl2_4   l1p l1n t4 t4 cal calb sp4 sn4 tp4 tn4 vcc vss nbias soar_l2
-Xpre_4  sp4 sn4 tp4 tn4 c1p4 c1n4 op4 on4 vcc vss nbias soar_preamp
 Xtrim_4 b4_4 b4_3 b4_2 b4_1 b4_0 cald c1p4 c1n4 vdd vcc vss nbias soar_trimdac
 Xlat_4  op4 on4 clkp clkn dp4 dn4 qp4 qn4 vcc vss nbias soar_latch
 Xc2c_4  qp4 qn4 pdl dec4 vdd vcc vss nbias soar_c2c
@@ -65,8 +63,6 @@ Vt4_1   b4_1 vss dc 0
 Vt4_0   b4_0 vss dc 0
 
 * channel 5
-Xl2_5   l1p l1n t5 t3 cal calb sp5 sn5 tp5 tn5 vcc vss nbias soar_l2
-Xpre_5  sp5 sn5 tp5 tn5 c1p5 c1n5 op5 on5 vcc vss nbias soar_preamp
 Xtrim_5 b5_4 b5_3 b5_2 b5_1 b5_0 cald c1p5 c1n5 vdd vcc vss nbias soar_trimdac
 Xlat_5  op5 on5 clkp clkn dp5 dn5 qp5 qn5 vcc vss nbias soar_latch
 Xc2c_5  qp5 qn5 pdl dec5 vdd vcc vss nbias soar_c2c
@@ -80,8 +76,6 @@ Vt5_1   b5_1 vss dc 0
 Vt5_0   b5_0 vss dc 0
 
 * channel 6
-Xl2_6   l1p l1n t6 t2 cal calb sp6 sn6 tp6 tn6 vcc vss nbias soar_l2
-Xpre_6  sp6 sn6 tp6 tn6 c1p6 c1n6 op6 on6 vcc vss nbias soar_preamp
 Xtrim_6 b6_4 b6_3 b6_2 b6_1 b6_0 cald c1p6 c1n6 vdd vcc vss nbias soar_trimdac
 Xlat_6  op6 on6 clkp clkn dp6 dn6 qp6 qn6 vcc vss nbias soar_latch
 Xc2c_6  qp6 qn6 pdl dec6 vdd vcc vss nbias soar_c2c
@@ -95,8 +89,6 @@ Vt6_1   b6_1 vss dc 0
 Vt6_0   b6_0 vss dc 0
 
 * channel 7
-Xl2_7   l1p l1n t7 t1 cal calb sp7 sn7 tp7 tn7 vcc vss nbias soar_l2
-Xpre_7  sp7 sn7 tp7 tn7 c1p7 c1n7 op7 on7 vcc vss nbias soar_preamp
 Xtrim_7 b7_4 b7_3 b7_2 b7_1 b7_0 cald c1p7 c1n7 vdd vcc vss nbias soar_trimdac
 Xlat_7  op7 on7 clkp clkn dp7 dn7 qp7 qn7 vcc vss nbias soar_latch
 Xc2c_7  qp7 qn7 pdl dec7 vdd vcc vss nbias soar_c2c

@@ -3,6 +3,7 @@ SOAR headroom: every HBT and the stage-1 sinks over the input range plus 1 LSB
 * headroom.sp    junction voltages of the converter core at one corner
 * ---------------------------------------------------------------------------
 
+.include cir/soar_core.spice
 .include bench/core.inc
 .include bench/bank.inc
 
@@ -62,7 +63,7 @@ while table < 10
   if point > 0
     foreach k 1 2 3 4 5 6 7
       foreach sink xma1 xma2 xmb1 xmb2
-        let ids_{$&point}_$k$sink = @n.xpre_{$k}.{$sink}.nsg13_hv_nmos[ids]
+        let ids_{$&point}_$k$sink = @n.xcore.xpre_{$k}.{$sink}.nsg13_hv_nmos[ids]
         print ids_{$&point}_$k$sink
       end
     end

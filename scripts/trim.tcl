@@ -117,7 +117,7 @@ proc trim::includes {} {
     variable root
     set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     return [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells \
-        [file join $root bench core.inc] [file join $root bench bank.inc]]
+        [file join $root cir soar_core.spice] [file join $root bench core.inc] [file join $root bench bank.inc]]
 }
 
 proc trim::expected {measure patterns} {

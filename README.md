@@ -81,7 +81,7 @@ Every other row of the latch, clock, por and lvlshift benches was met at every c
 
 ## Blocks
 
-Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
+Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. cir/soar_core.spice holds the seven channel slices, each one soar_l2 and one soar_preamp, as the one cell to be drawn in layout. The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
 
 | Cell | Function | mA at tt |
 |---|---|---|
