@@ -7,7 +7,7 @@ BENCHES = stability frontend headroom latch startup clock por lvlshift linearity
 CORNER  = tt
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all check test typical crossings convert signoff clean
+.PHONY: all check test typical crossings convert signoff layout layout-png clean
 
 all: check build/soar_cal_cosim.vvp build/soar_cal_cells.spice
 
@@ -73,6 +73,31 @@ typical:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Layout, outside CI
+# ---------------------------------------------------------------------------
+# CELLS is the folder that holds soar_l2.tcl and soar_preamp.tcl. Magic runs
+# in build/layout, so that no cell file of a former run is read by mistake.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+CELLS   = layout
+
+layout: build/layout/soar_core.gds
+
+layout-png: doc/soar_core.png
+
+build/layout/soar_core.gds: layout/soar_core.tcl layout/routes.tcl $(CELLS)/soar_l2.tcl $(CELLS)/soar_preamp.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && SOAR_CELLS=$(abspath $(CELLS)) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/soar_core.tcl) < /dev/null > soar_core.log 2>&1 \
+	  || { tail -n 20 soar_core.log; exit 1; }
+	@grep '^soar_core:' build/layout/soar_core.log
+	test -s $@
+
+doc/soar_core.png: build/layout/soar_core.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 clean:
 	rm -rf build runs

@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# routes_unequal_swapped.tcl    two L1 branches 3 % apart, long one first
+# ---------------------------------------------------------------------------
+
+namespace eval routes {
+    variable table {
+        l1n_1  metal4  1.0  {10 0 10 50 20 50 20 93}
+        l1p_1  metal3  1.0  {0 0 0 100}
+    }
+}
