@@ -159,7 +159,7 @@ The architecture was reviewed twice before design work, from the specification a
      - major
      - Capacitance-only extraction cannot see route resistance on the shared L1 lines.
      - Route test on the layout script's point lists, within 2 % in squares.
-     - not built yet, comes with the drawn core
+     - tests/test_routes.tcl on layout/routes.tcl, which layout/soar_core.tcl draws (the slices themselves are not drawn yet)
    * - DR30
      - major
      - A model bench built from separate analyses would take 60 to 90 s a run against 30 s.
