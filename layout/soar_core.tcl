@@ -249,6 +249,7 @@ if {[catch {
     set path [file join $root $core::output]
     file mkdir [file dirname $path]
     gds write $path
+    preamp::add_extblock $path
     puts "soar_core: wrote $path"
 } problem]} {
     puts stderr "soar_core: $problem"
