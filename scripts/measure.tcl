@@ -177,6 +177,16 @@ proc measure::channels {figures} {
         gd_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
 }
 
+# largest less smallest of a list of numbers
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "spread: [llength $values] values, at least two needed"
+    }
+    set numbers [lmap value $values { measure::number $value spread }]
+    set sorted [lsort -real $numbers]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
 # Frequency in Hz at which a gain first falls to 1/sqrt(2) of its value at
 # the first frequency, by linear interpolation between points.
 proc measure::bandwidth {frequencies gains} {

@@ -116,6 +116,13 @@ harness::fails channels_missing {measure::channels [measure::figures [string map
 harness::fails channels_garbled {measure::channels [measure::figures [string map {"gd_ps_5 = 20.5" "gd_ps_5 = fast"} [channel_text $bw $gd]]]}
 harness::fails channels_twice   {measure::channels [measure::figures "[channel_text $bw $gd]bw_ghz_3 = 1\n"]}
 
+# spread of slice delays, largest first and last, negative values, bad input
+harness::near spread_known    {measure::spread {30.1 30.4 29.9 30.0}} 0.5 1e-9
+harness::near spread_reversed {measure::spread {29.9 30.0 30.4 30.1}} 0.5 1e-9
+harness::near spread_negative {measure::spread {-2 1 0.5}} 3.0 1e-9
+harness::fails spread_one     {measure::spread {30.1}}
+harness::fails spread_garbled {measure::spread {30.1 fast 29.9}}
+
 # sink droop
 set sinks "ids_1_1_xma1 = 2.9e-4\nids_2_1_xma1 = 3.0e-4\nids_3_1_xma1 = 3.03e-4\nids_1_2_xmb1 = 3.0e-4\nids_2_2_xmb1 = 3.0e-4\nids_3_2_xmb1 = 2.85e-4\n"
 harness::near  droop_worst    {dict get [measure::droop [measure::figures $sinks]] droop_pct} 5.0 1e-9
