@@ -257,3 +257,8 @@ A profile of linearity at tt without mismatch (scratch copy of the deck from `si
 - A transient in cal mode with two changes of code, each through a 1 ns edge. It ran through both without a time step too small, but took 1520 time points and 16 s for 15 ns.
 
 With these and entries 36, 42 and 43, the static benches have four recorded attempts at their budgets. They stay over them; the CPU total of each CI run is given in its record.
+
+46. Front-end bandwidth on the first drawn core
+-----------------------------------------------
+
+The first drawing of soar_core (seven slices of soar_l2 and soar_preamp, one L1 branch of 303 squares to each slice, l1p on Metal3 with l1n stacked above it on Metal4) is DRC clean and matches LVS. With its capacitance-only extraction in place of the schematic slices, frontend at tt without mismatch gave 3.85 GHz of least bandwidth against 9.98 GHz on the schematic and the specification's 5 GHz, and 71 ps of delay a channel against 32 ps (scratch copy of signoff/soar.toml with soar_core listed and its layout key). The gain at 5 GHz, relative to its DC value, fell from 0.91 to 0.78 at the L1 outputs and from 0.96 to 0.65 at the preamplifier's stage-1 collectors. The extraction puts 325 fF on l1p and 284 fF on l1n, where the schematic's wire load was 60 fF each, and 17 to 18 fF on each stage-1 collector, whose 850 ohm loads and feedback make them the most sensitive nodes. The slice delay spread of the drawn core stays small (0.38 ps at tt, 0.63 ps at ss_cold, against 1 ps). signoff/soar.toml keeps the schematic slices until a drawing meets the bandwidth.
