@@ -11,22 +11,26 @@ namespace eval l2 {
     variable out   [file join $root build layout]
 
     variable width  80.0
-    variable height 105.0
+    variable height 55.0
     variable axis   40.0
 
     # row heights
-    variable ys   71.5    ;# switches and XQd
-    variable ysk  89.5    ;# sinks
-    variable yq   100.0   ;# followers
-    variable yr   52.5    ;# gate resistors
+    variable ys   7.5     ;# switches and XQd
+    variable ysk  25.5    ;# sinks
+    variable yq   36.0    ;# followers
+    variable yr   27.5    ;# gate resistor halves
+
+    # gate resistor halves, gp end and cal end
+    variable xr_gate 9.0
+    variable xr_cal  6.0
 
     # rails (bottom, top)
     variable rails {
         cal   1.5  3.5
-        vcc   73.5 75.5
-        calb  77.5 79.5
-        nbias 81.0 83.0
-        vss   85.7 87.7
+        vcc   9.5  11.5
+        calb  13.5 15.5
+        nbias 17.0 19.0
+        vss   21.7 23.7
     }
 
     # port order of the subcircuit
@@ -90,6 +94,8 @@ proc l2::devices {} {
     variable ysk
     variable yq
     variable axis
+    variable xr_gate
+    variable xr_cal
 
     # npn13G2 cells come from the kit as GDS and stay read-only. The Nx=2
     # cell is made by the kit's KLayout PCell because Magic's own npn
@@ -116,13 +122,16 @@ proc l2::devices {} {
     set tap_switch [magic::gencell_makecell sg13g2::sg13_hv_pmos \
         w 4 l 0.45 nf 1 guard 1 gtc 0 full_metal 0 topc 1 botc 1 \
         viagate 0 viasrc -40 viadrn +40]
-    # One straight bar. A contact bar (bar 1) breaks CntB.h1.
+    # Each 100 um gate resistor is two straight 50 um halves in series, so
+    # that the cell is no taller than one half. A contact bar (bar 1) breaks
+    # CntB.h1.
     set resistor [magic::gencell_makecell sg13g2::rppd \
-        w 0.5 l 100 bar 0]
+        w 0.5 l 50 bar 0]
 
     load soar_l2
 
-    place_pair $resistor     XRgp XRgn 6.0  $yr
+    place_pair $resistor     XRgp1 XRgn1 $xr_gate $yr
+    place_pair $resistor     XRgp2 XRgn2 $xr_cal  $yr
     place_pair $tap_switch   XSpc XSnc 19.0 $ys
     place_pair $input_switch XSpn XSnn 32.0 $ys
     place_pair $sink         XMtp XMtn 22.0 $ysk
@@ -154,6 +163,8 @@ proc l2::wires {} {
     variable yq
     variable yr
     variable height
+    variable xr_gate
+    variable xr_cal
 
     # Inputs from the bottom edge
     pair metal2 14.5 0 15.5 [expr {$yq - 0.8}]              ;# tapp to XQtp base
@@ -188,15 +199,21 @@ proc l2::wires {} {
     pair metal2 19.315 [expr {$ys + 0.5}] 32.1 [expr {$ys + 1.2}]
     pair metal2 27.7 [expr {$ys + 0.5}] 28.3 [expr {$yq - 0.8}]
 
-    # gp: resistor top end to the XSpn gate
-    pair metal1 7.6 [expr {$ys + 4.5}] 32.4 [expr {$ys + 5.1}]
-    pair via1   7.6 [expr {$ys + 4.5}] 8.4 [expr {$ys + 5.1}]
-    pair metal2 7.6 [expr {$ys + 4.5}] 8.4 [expr {$yr + 50.5}]
-    pair metal2 5.82 [expr {$yr + 49.9}] 8.4 [expr {$yr + 50.5}]
+    # gp: lower end of the inner half to the XSpn gate. The Metal1 line
+    # starts right of the resistor guard ring, which is vss.
+    set x $xr_gate
+    pair metal2 [expr {$x - 0.4}] [expr {$yr - 25.6}] [expr {$x + 0.4}] [expr {$ys + 5.1}]
+    pair metal2 [expr {$x - 0.4}] [expr {$ys + 4.5}] [expr {$x + 2.0}] [expr {$ys + 5.1}]
+    pair via1   [expr {$x + 1.2}] [expr {$ys + 4.5}] [expr {$x + 2.0}] [expr {$ys + 5.1}]
+    pair metal1 [expr {$x + 1.2}] [expr {$ys + 4.5}] 32.4 [expr {$ys + 5.1}]
 
-    # cal: resistor bottom end to its rail
-    pair metal2 5.82 [expr {$yr - 50.6}] 7.6 [expr {$yr - 49.2}]
-    pair via2   6.8 [expr {$yr - 50.5}] 7.5 [expr {$yr - 49.3}]
+    # halves joined at their upper ends
+    pair metal2 [expr {$xr_cal - 0.18}] [expr {$yr + 24.9}] [expr {$x + 0.18}] [expr {$yr + 25.5}]
+
+    # cal: lower end of the outer half to its rail
+    set x $xr_cal
+    pair metal2 [expr {$x - 0.18}] [expr {$yr - 25.6}] [expr {$x + 1.6}] [expr {$yr - 24.2}]
+    pair via2   [expr {$x + 0.8}] [expr {$yr - 25.5}] [expr {$x + 1.5}] [expr {$yr - 24.3}]
 
     # Follower bases
     pair via1   14.5 [expr {$yq - 1.5}] 15.5 [expr {$yq - 0.8}]
