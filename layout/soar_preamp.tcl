@@ -11,7 +11,7 @@ namespace eval preamp {
     # ------------------------------------------------------------------------
     # Floorplan (um)
     # ------------------------------------------------------------------------
-    variable quad_y     5.5
+    variable quad_y     7.5
     variable sink_y     24.2
     variable stage2_y   41.6
     variable resistor_y 53.0
@@ -24,15 +24,19 @@ namespace eval preamp {
     variable nbias_rail 28.4
     variable vcc_rail   47.4
 
+    # Metal4 risers of the stage 1 collectors, under their pins
+    variable riser
+    array set riser {c1p 15.0 c1n 25.0}
+
     # Metal3 tracks, centre line
     variable track
     array set track {
-        c1p_in 10.8  c1n_in 11.8
-        e_quad 16.6  eb2 17.6
-        op 31.1  on 32.1  e2 33.1  k2p 34.1  k2n 35.1  vb 36.1  stage2 37.1
-        collector 46.85
-        d2 56.65  y2c 57.65
-        fb_low 61.5  fb_high 65.5
+        tp 1.0  sp 1.8  sn 2.6  tn 3.4
+        collector 10.2  degeneration 16.0  eb1 18.0
+        e2 31.1  k2_low 32.1  vb 33.1  d1 34.1  op 35.1  on 36.1
+        k2p 44.9  k2n 46.85
+        y2n 50.3  load 51.125  y2p 51.6  y2c 56.7
+        fb_low 61.6  fb_high 65.5
     }
 
     # Ports in the order of the subcircuit
@@ -152,17 +156,18 @@ proc preamp::read_kit_cells {} {
     }
 }
 
-# HBT pins with Metal1 stubs leaving the cell: base below at dx, collector
-# above. Returns {base_x base_y collector_x collector_y emitter_x}.
-proc preamp::hbt {name x y {base_dx -0.7}} {
+# HBT pins with Metal1 stubs: base below at dx, collector above, its via
+# at reach. Returns {base_x base_y collector_x collector_y emitter_x}.
+proc preamp::hbt {name x y {base_dx -0.7} {reach 4.4}} {
     place npn13G2 $name $x $y
     set base_x [expr {$x + $base_dx}]
     set collector_x [expr {$x - 0.715}]
+    set collector_y [expr {$y + $reach}]
     rect metal1 [expr {$base_x - 0.2}] [expr {$y - 3.95}] [expr {$base_x + 0.2}] [expr {$y - 1.05}]
-    rect metal1 [expr {$x - 0.915}] [expr {$y + 1.1}] [expr {$x - 0.515}] [expr {$y + 4.4}]
-    via $collector_x [expr {$y + 4.4}] metal1 metal2
+    rect metal1 [expr {$x - 0.915}] [expr {$y + 1.1}] [expr {$x - 0.515}] $collector_y
+    via $collector_x $collector_y metal1 metal2
     wire metal2 0.4 [list [expr {$x + 0.55}] $y [expr {$x + 0.55}] [expr {$y + 0.5}]]
-    return [list $base_x [expr {$y - 3.7}] $collector_x [expr {$y + 4.4}] [expr {$x + 0.55}]]
+    return [list $base_x [expr {$y - 3.7}] $collector_x $collector_y [expr {$x + 0.55}]]
 }
 
 # Base tied to collector by a Metal1 loop on the left of the cell
@@ -237,6 +242,7 @@ proc preamp::draw {} {
     variable vss_rail
     variable nbias_rail
     variable vcc_rail
+    variable riser
     variable track
 
     if {[lsearch [cellname list allcells] npn13G2] < 0} {
@@ -258,131 +264,138 @@ proc preamp::draw {} {
     # ------------------------------------------------------------------------
     # Input quad and dummies
     # ------------------------------------------------------------------------
-    foreach {name x input} {XQdl 15 "" XQb1 25 tp XQa1 35 sp XQa2 45 sn XQb2 55 tn XQdr 65 ""} {
-        set pins($name) [hbt $name $x $quad_y 0]
-        if {$input ne ""} {
-            via $x [expr {$quad_y - 3.7}] metal1 metal2
-            rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$quad_y - 3.45}]
-            pin $input metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 0.5
-        }
+    # The quad sits left of its input pins, so that its collectors lie on the
+    # risers under the c1p and c1n pins. The inputs come from low-impedance
+    # followers and take the jogs instead. The collector vias sit just above
+    # the cell's collector, to keep the stage 1 nodes short.
+    foreach {name x input pin_x} {XQb1 12 tp 25 XQa2 20 sn 45 XQa1 28 sp 35 XQb2 36 tn 55} {
+        set pins($name) [hbt $name $x $quad_y 0 1.8]
+        set y $track($input)
+        rect metal2 [expr {$pin_x - 0.5}] 0 [expr {$pin_x + 0.5}] [expr {$y + 0.25}]
+        pin $input metal2 [expr {$pin_x - 0.5}] 0 [expr {$pin_x + 0.5}] 0.5
+        track $y [list [list $pin_x 0.5] [list $x [expr {$quad_y - 3.7}] metal1]]
     }
 
-    # dummies: every terminal on vss, reached over the ring of the sink above,
-    # with a substrate tap under the base loop
-    foreach {x strap} {15 15.24 65 66.19} {
-        set top [expr {$quad_y + 4.4}]
-        set left [expr {$x - 4.5}]
-        rect psd [expr {$left - 0.4}] [expr {$quad_y - 2.0}] [expr {$left + 0.4}] [expr {$quad_y + 2.0}]
-        rect psc [expr {$left - 0.15}] [expr {$quad_y - 1.8}] [expr {$left + 0.15}] [expr {$quad_y + 1.8}]
-        wire metal1 0.4 [list $x [expr {$quad_y - 3.7}] $left [expr {$quad_y - 3.7}] \
-            $left $top [expr {$x - 0.715}] $top]
-        wire metal2 0.5 [list [expr {$x - 0.715}] $top $strap $top]
-        wire metal2 0.4 [list [expr {$x + 0.55}] $quad_y [expr {$x + 0.55}] $top]
-        wire metal2 0.3 [list $strap $top $strap [expr {$vss_rail + 1.0}]]
-        via [expr {$x - 0.715}] $top metal1 metal2
-        via $strap [expr {$vss_rail + 1.0}] metal2 metal3 0.3 0.3
+    # dummies: base, collector and emitter on one Metal2 strap down to vss
+    foreach {name x} {XQdl 4.5 XQdr 44.3} {
+        lassign [hbt $name $x $quad_y] base_x base_y
+        wire metal2 0.4 [list $base_x $base_y $base_x [expr {$vss_rail + 1.0}]]
+        via $base_x $base_y metal1 metal2
+        via $base_x [expr {$vss_rail + 1.0}] metal2 metal3 0.3 0.3
     }
-
-    # ------------------------------------------------------------------------
-    # Degeneration
-    # ------------------------------------------------------------------------
-    set y 14.3
-    set end [rppd XRa 1 4.23 40.5 $y]
-    set ra_left [expr {40.5 - $end}]
-    set ra_right [expr {40.5 + $end}]
-    set end [rppd XRb 1 4.23 20.0 $y]
-    set rb_left [expr {20.0 - $end}]
-    set rb_right [expr {20.0 + $end}]
 
     # ------------------------------------------------------------------------
     # Sinks
     # ------------------------------------------------------------------------
-    set exit(M2)  [sink XM2  12  9.45 $sink_y]
-    set exit(Mfp) [sink XMfp 6  19.81 $sink_y]
-    set exit(Mb1) [sink XMb1 6  28.0  $sink_y]
-    set exit(Ma1) [sink XMa1 6  36.0  $sink_y]
-    set exit(Ma2) [sink XMa2 6  44.0  $sink_y]
-    set exit(Mb2) [sink XMb2 6  52.0  $sink_y]
-    set exit(Mfn) [sink XMfn 6  59.72 $sink_y]
-    set exit(Mbp) [sink XMbp 1  65.24 $sink_y]
-    set exit(Mbn) [sink XMbn 1  68.56 $sink_y]
-    set exit(Mvb) [sink XMvb 1  71.88 $sink_y]
+    # Each quad sink has its exit straight above its emitter.
+    set exit(Mvb) [sink XMvb 1  6.74  $sink_y]
+    set exit(Mbn) [sink XMbn 1  10.12 $sink_y]
+    set exit(Mb1) [sink XMb1 6  15.70 $sink_y]
+    set exit(Ma2) [sink XMa2 6  23.70 $sink_y]
+    set exit(Ma1) [sink XMa1 6  31.70 $sink_y]
+    set exit(Mb2) [sink XMb2 6  39.70 $sink_y]
+    set exit(Mbp) [sink XMbp 1  45.28 $sink_y]
+    set exit(M2)  [sink XM2  12 53.50 $sink_y]
+    set exit(Mfp) [sink XMfp 6  63.90 $sink_y]
+    set exit(Mfn) [sink XMfn 6  71.70 $sink_y]
 
     # ------------------------------------------------------------------------
     # Quad wiring
     # ------------------------------------------------------------------------
-    lassign $pins(XQb1) - - qb1_c qc_y qb1_e
-    lassign $pins(XQa1) - - qa1_c - qa1_e
-    lassign $pins(XQa2) - - qa2_c - qa2_e
-    lassign $pins(XQb2) - - qb2_c - qb2_e
-    set c1n_up 31.15
-    set c1p_up 47.15
+    foreach {name sink} {XQb1 Mb1 XQa2 Ma2 XQa1 Ma1 XQb2 Mb2} {
+        lassign $pins($name) - - collector($name) collector_y emitter($name)
+        wire metal2 0.3 [list $emitter($name) $quad_y $emitter($name) $sink_y]
+    }
+    track $track(collector) [list [list $collector(XQb1) $collector_y] \
+        [list $collector(XQa2) $collector_y] [list $riser(c1p) $track(collector)]]
+    track $track(collector) [list [list $riser(c1n) $track(collector)] \
+        [list $collector(XQa1) $collector_y] [list $collector(XQb2) $collector_y]]
+    via $riser(c1p) $track(collector) metal3 metal4
+    via $riser(c1n) $track(collector) metal3 metal4
 
-    track $track(c1p_in) [list [list $qb1_c $qc_y] [list $qa2_c $qc_y] [list $c1p_up $track(c1p_in)]]
-    track $track(c1n_in) [list [list $qa1_c $qc_y] [list $qb2_c $qc_y] [list $c1n_up $track(c1n_in)]]
-    track $track(e_quad) [list [list $rb_left $y] [list $exit(Mb1) $sink_y] [list $qb1_e $quad_y]]
-    rect metal2 $exit(Mb1) [expr {$track(e_quad) - 0.25}] $qb1_e [expr {$track(e_quad) + 0.25}]
-    track $track(e_quad) [list [list $exit(Ma1) $sink_y] [list $qa1_e $quad_y] [list $ra_left $y]]
-    track $track(e_quad) [list [list $ra_right $y] [list $exit(Ma2) $sink_y] [list $qa2_e $quad_y]]
-    track $track(eb2) [list [list $rb_right $y] [list $exit(Mb2) $sink_y] [list $qb2_e $quad_y]]
+    # degeneration between the emitter lines
+    set y $track(degeneration)
+    set end [rppd XRa 1 4.23 24.55 $y]
+    set ra_left [expr {24.55 - $end}]
+    set ra_right [expr {24.55 + $end}]
+    set end [rppd XRb 1 4.23 32.5 $y]
+    set rb_left [expr {32.5 - $end}]
+    set rb_right [expr {32.5 + $end}]
+    track $y [list [list $emitter(XQa2) $y] [list $ra_left $y]]
+    track $y [list [list $ra_right $y] [list $emitter(XQa1) $y]]
+    track $y [list [list $rb_right $y] [list $emitter(XQb2) $y]]
+    track $track(eb1) [list [list $emitter(XQb1) $track(eb1)] [list $rb_left $y]]
 
     # ------------------------------------------------------------------------
     # Stage 2, cascode, followers and clamp
     # ------------------------------------------------------------------------
-    foreach {name x} {XQfp 8.5 XQcp 17.5 XQ2p 26.5 XQla 35.5 XQlb 44.5 XQ2n 53.5 XQcn 62.5 XQfn 71.5} {
+    foreach {name x} {XQla 7.7 XQ2n 17.0 XQ2p 27.0 XQcn 35.0 XQcp 43.0 XQfn 51.0 XQfp 59.0 XQlb 67.0} {
         lassign [hbt $name $x $stage2_y] base($name) base_y collector($name) collector_y emitter($name)
     }
-    hbt_tie 35.5 $stage2_y
-    hbt_tie 44.5 $stage2_y
+    hbt_tie 7.7 $stage2_y
+    hbt_tie 67.0 $stage2_y
 
-    # Metal2 risers through the stage 2 row
-    set up(y2p) 13.0
-    set up(k2p) 22.0
-    set up(d1)  40.0
-    set up(op)  57.4
-    set up(k2n) 58.6
-    set up(vb)  66.4
-    set up(y2n) 67.6
-    set up(on)  76.0
+    # stage 2 bases onto the risers
+    foreach {name net} {XQ2n c1p XQ2p c1n} {
+        wire metal1 0.3 [list $riser($net) $base_y $base($name) $base_y]
+        via $riser($net) $base_y metal1 metal4
+    }
 
-    track $track(op)  [list [list $emitter(XQfp) $stage2_y] [list $exit(Mfp) $sink_y] [list $up(op) $track(op)]]
-    track $track(on)  [list [list $exit(Mfn) $sink_y] [list $emitter(XQfn) $stage2_y] [list $up(on) $track(on)]]
-    track $track(e2)  [list [list $exit(M2) $sink_y] [list $emitter(XQ2p) $stage2_y] [list $emitter(XQ2n) $stage2_y]]
-    track $track(k2p) [list [list $emitter(XQcp) $stage2_y] [list $up(k2p) $track(k2p)] [list $exit(Mbp) $sink_y]]
-    track $track(k2n) [list [list $up(k2n) $track(k2n)] [list $emitter(XQcn) $stage2_y] [list $exit(Mbn) $sink_y]]
-    track $track(vb)  [list [list $base(XQcp) $base_y metal1] [list $base(XQcn) $base_y metal1] \
-        [list $up(vb) $track(vb)] [list $exit(Mvb) $sink_y]]
-    set y $track(stage2)
-    track $y [list [list $base(XQfp) $base_y metal1] [list $up(y2p) $y]]
-    track $y [list [list $base(XQ2p) $base_y metal1] [list $c1n_up $track(c1n_in)]]
-    track $y [list [list $emitter(XQla) $stage2_y] [list $up(d1) $y] [list $emitter(XQlb) $stage2_y]]
-    track $y [list [list $c1p_up $track(c1p_in)] [list $base(XQ2n) $base_y metal1]]
-    track $y [list [list $up(y2n) $y] [list $base(XQfn) $base_y metal1]]
+    # Metal2 risers between the devices
+    set up(d1)  12.3
+    set up(y2n) 47.0
+    set up(y2p) 55.0
+    set up(op)  63.0
+    set up(vb)  72.0
+    set up(on)  74.5
+
+    track $track(e2) [list [list $emitter(XQ2n) $stage2_y] [list $emitter(XQ2p) $stage2_y] \
+        [list $exit(M2) $sink_y]]
+    track $track(k2_low) [list [list $exit(Mbn) $sink_y] [list $emitter(XQcn) $stage2_y]]
+    track $track(k2_low) [list [list $emitter(XQcp) $stage2_y] [list $exit(Mbp) $sink_y]]
+    track $track(vb) [list [list $exit(Mvb) $sink_y] [list $base(XQcn) $base_y metal1] \
+        [list $base(XQcp) $base_y metal1] [list $up(vb) $track(vb)]]
+    track $track(d1) [list [list $emitter(XQla) $stage2_y] [list $up(d1) $track(d1)] \
+        [list $emitter(XQlb) $stage2_y]]
+    track $track(op) [list [list $emitter(XQfp) $stage2_y] [list $exit(Mfp) $sink_y] \
+        [list $up(op) $track(op)]]
+    track $track(on) [list [list $emitter(XQfn) $stage2_y] [list $exit(Mfn) $sink_y] \
+        [list $up(on) $track(on)]]
+
+    track $track(k2n) [list [list $collector(XQ2n) $collector_y] [list $emitter(XQcn) $stage2_y]]
+    track $track(k2p) [list [list $collector(XQ2p) $collector_y] [list $emitter(XQcp) $stage2_y]]
+
+    # follower bases out to the risers
+    foreach {name net} {XQfn y2n XQfp y2p} {
+        wire metal2 0.3 [list $up($net) $base_y $base($name) $base_y]
+        via $base($name) $base_y metal1 metal2 0.2 0.3
+    }
+
+    set vcc_y [expr {$vcc_rail + 1.0}]
+    foreach name {XQla XQfn XQfp XQlb} {
+        track $vcc_y [list [list $collector($name) $collector_y]]
+    }
 
     # ------------------------------------------------------------------------
     # Loads and clamp resistors
     # ------------------------------------------------------------------------
     set ry $resistor_y
-    foreach {name w l x} {XR2p 1 2.31 10 XR1n 1 3.27 28 XRc 4 2.65 36 XR1p 1 3.27 45 XR2c 4 2.31 52 XR2n 1 2.31 62} {
+    foreach {name w l x} {XRc 4 2.65 9.5 XR1p 1 3.27 17.5 XR1n 1 3.27 27.5 \
+            XR2n 1 2.31 34.285 XR2p 1 2.31 42.285 XR2c 4 2.31 49.0} {
         set end [rppd $name $w $l $x $ry 0]
         set low($name) [list $x [expr {$ry - $end}]]
         set high($name) [list $x [expr {$ry + $end}]]
     }
-    set y $track(collector)
-    track $y [list $low(XR2p) [list $up(y2p) $track(stage2)] [list $collector(XQcp) $collector_y]]
-    track $y [list [list $up(k2p) $track(k2p)] [list $collector(XQ2p) $collector_y]]
-    track $y [list $low(XR1n) [list $c1n_up $track(stage2)]]
-    track $y [list $low(XRc) [list $up(d1) $track(stage2)]]
-    track $y [list $low(XR1p) [list $c1p_up $track(stage2)]]
-    track $y [list [list $collector(XQ2n) $collector_y] [list $up(k2n) $track(k2n)]]
-    track $y [list [list $collector(XQcn) $collector_y] $low(XR2n) [list $up(y2n) $track(stage2)]]
-    set vcc_y [expr {$vcc_rail + 1.0}]
-    foreach name {XQfp XQla XQlb XQfn} {
-        track $vcc_y [list [list $collector($name) $collector_y]]
+    foreach {name net} {XR1p c1p XR1n c1n} {
+        track $track(load) [list $low($name) [list $riser($net) $track(load)]]
+        via $riser($net) $track(load) metal3 metal4
     }
+    track [lindex $low(XRc) 1] [list $low(XRc) [list $up(d1) $track(d1)]]
+    track $track(y2n) [list [list $collector(XQcn) $collector_y] $low(XR2n) [list $up(y2n) $base_y]]
+    track $track(y2p) [list [list $collector(XQcp) $collector_y] $low(XR2p) [list $up(y2p) $base_y]]
     track $vcc_y [list $low(XR2c)]
-    track $track(d2)  [list $high(XR1n) $high(XRc) $high(XR1p)]
-    track $track(y2c) [list $high(XR2p) $high(XR2c) $high(XR2n)]
+    track $track(y2c) [list $high(XR2n) $high(XR2p) $high(XR2c)]
+    track $track(y2c) [list $high(XRc) $high(XR1p) $high(XR1n)]
 
     # ------------------------------------------------------------------------
     # Cascode base
@@ -406,24 +419,35 @@ proc preamp::draw {} {
     # ------------------------------------------------------------------------
     # Feedback and outputs
     # ------------------------------------------------------------------------
-    set end [rppd XRfp 0.5 70 40.0 $fbp_y]
-    set rfp_c1n [expr {40.0 - $end}]
-    set rfp_op [expr {40.0 + $end}]
-    set end [rppd XRfn 0.5 70 39.0 $fbn_y]
-    set rfn_c1p [expr {39.0 - $end}]
-    set rfn_on [expr {39.0 + $end}]
+    # The feedback resistors sit as far right as the edge strap allows, to
+    # shorten their stage 1 ends.
+    set end [rppd XRfp 0.5 70 41.0 $fbp_y]
+    set rfp_c1n [expr {41.0 - $end}]
+    set rfp_op [expr {41.0 + $end}]
+    set end [rppd XRfn 0.5 70 41.0 $fbn_y]
+    set rfn_c1p [expr {41.0 - $end}]
+    set rfn_on [expr {41.0 + $end}]
 
-    foreach {net x} {c1p 15 c1n 25 op 55 on 65} {
-        set y [expr {$net in {c1n op} ? $track(fb_low) : $track(fb_high)}]
+    track $track(fb_low) [list [list $rfp_c1n $fbp_y] [list $riser(c1n) $track(fb_low)]]
+    via $riser(c1n) $track(fb_low) metal3 metal4
+    track $track(fb_high) [list [list $rfn_c1p $fbn_y] [list $riser(c1p) $track(fb_high)]]
+    via $riser(c1p) $track(fb_high) metal3 metal4
+    track $track(fb_low) [list [list 55 $track(fb_low)] [list $up(op) $track(op)] [list $rfp_op $fbp_y]]
+    track $track(fb_high) [list [list 65 $track(fb_high)] [list $up(on) $track(on)] [list $rfn_on $fbn_y]]
+
+    # stage 1 risers and output pins
+    set pin_y [expr {$height - 0.25}]
+    foreach net {c1p c1n} {
+        set x $riser($net)
+        wire metal4 0.3 [list $x $track(collector) $x $pin_y]
+        via $x $pin_y metal2 metal4
+        pin $net metal2 [expr {$x - 0.5}] [expr {$height - 0.5}] [expr {$x + 0.5}] $height
+    }
+    foreach {net x} {op 55 on 65} {
+        set y $track([expr {$net eq "op" ? "fb_low" : "fb_high"}])
         rect metal2 [expr {$x - 0.5}] [expr {$y - 0.25}] [expr {$x + 0.5}] $height
         pin $net metal2 [expr {$x - 0.5}] [expr {$height - 0.5}] [expr {$x + 0.5}] $height
     }
-    set y $track(fb_low)
-    track $y [list [list $rfp_c1n $fbp_y] [list 25 $y] [list $c1n_up $track(collector)]]
-    track $y [list [list 55 $y] [list $up(op) $track(op)] [list $rfp_op $fbp_y]]
-    set y $track(fb_high)
-    track $y [list [list $rfn_c1p $fbn_y] [list 15 $y] [list $c1p_up $track(collector)]]
-    track $y [list [list 65 $y] [list $rfn_on $fbn_y] [list $up(on) $track(on)]]
 }
 
 # ---------------------------------------------------------------------------
