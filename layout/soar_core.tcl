@@ -17,6 +17,7 @@ namespace eval core {
     variable width    80.0
     variable slices   7
     variable strap    1.0
+    variable pin      1.0
     variable output   build/layout/soar_core.gds
 
     # Straps take the supply nets in turn, over the positions x = 1 and
@@ -42,14 +43,27 @@ proc core::tag {x0 y0 x1 y1 layer name side} {
     label $name $side $layer
 }
 
+# layer of a route's segment, horizontal or vertical
+proc core::layer {layers horizontal} {
+    return [lindex $layers [expr {$horizontal || [llength $layers] == 1 ? 0 : 1}]]
+}
+
+# via between two adjacent metals, as metal2 and metal3 give via2
+proc core::via {lower upper} {
+    set levels [lsort -integer [list [string range $lower 5 end] [string range $upper 5 end]]]
+    return via[lindex $levels 0]
+}
+
 # Segments overlap by half a width at the corners; the two ends stay flush.
-proc core::wire {layer width points} {
+proc core::wire {layers width points} {
     set half [expr {$width / 2.0}]
     set last [expr {[llength $points] / 2 - 1}]
+    set previous ""
     for {set i 0} {$i < $last} {incr i} {
         lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
         set start [expr {$i > 0 ? $half : 0.0}]
         set end   [expr {$i < $last - 1 ? $half : 0.0}]
+        set layer [core::layer $layers [expr {$y0 == $y1}]]
         if {$y0 == $y1} {
             set left  [expr {$x0 < $x1 ? $x0 - $start : $x1 - $end}]
             set right [expr {$x0 < $x1 ? $x1 + $end : $x0 + $start}]
@@ -59,19 +73,29 @@ proc core::wire {layer width points} {
             set top    [expr {$y0 < $y1 ? $y1 + $end : $y0 + $start}]
             core::rect [expr {$x0 - $half}] $bottom [expr {$x0 + $half}] $top $layer
         }
+        if {$previous ne "" && $previous ne $layer} {
+            core::rect [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x0 + $half}] [expr {$y0 + $half}] \
+                [core::via $previous $layer]
+        }
+        set previous $layer
     }
 }
 
 # via stack under a route's last width, metal2 stub up to the floor
-proc core::drop {layer width points} {
+proc core::drop {layers width points} {
+    variable pin
     set half [expr {$width / 2.0}]
-    lassign [lrange $points end-1 end] x y
-    set x0 [expr {$x - $half}]
-    set x1 [expr {$x + $half}]
+    lassign [lrange $points end-3 end] x_from y_from x y
+    set layer [core::layer $layers [expr {$y_from == $y}]]
     set y0 [expr {$y - $width}]
-    set vias [dict get {metal3 {via2} metal4 {via2 via3}} $layer]
-    foreach via $vias { core::rect $x0 $y0 $x1 $y $via }
-    core::rect $x0 $y0 $x1 $routes::floor metal2
+    # TopVia1 cuts need 0.42 um of TopMetal1 around them (TV1.d), which a
+    # via5 as wide as the wire does not leave, so via5 is drawn inset.
+    for {set level 2} {$level < [string range $layer 5 end]} {incr level} {
+        set inset [expr {$level == 5 ? 0.4 : 0.0}]
+        core::rect [expr {$x - $half + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x + $half - $inset}] [expr {$y - $inset}] via$level
+    }
+    core::rect [expr {$x - $pin / 2.0}] $y0 [expr {$x + $pin / 2.0}] $routes::floor metal2
 }
 
 # ---------------------------------------------------------------------------
@@ -196,9 +220,10 @@ proc core::draw {} {
         set net [regsub {^(l1[pn])_[1-7]$} $name {\1}]
         if {$net in $labelled} continue
         lappend labelled $net
-        lassign [lrange $points 0 1] x y
+        lassign [lrange $points 0 3] x y x1 y1
         set half [expr {$route_width / 2.0}]
-        core::tag [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $route_width}] $layer $net s
+        set metal [core::layer $layer [expr {$y == $y1}]]
+        core::tag [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $route_width}] $metal $net s
     }
 
     foreach net {cal calb} {

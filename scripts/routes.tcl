@@ -62,6 +62,9 @@ proc routes::lengths {table} {
         if {[dict exists $lengths $name]} {
             error "route $name is given twice"
         }
+        if {[llength $layer] < 1 || [llength $layer] > 2} {
+            error "route $name: give one layer, or one for horizontal and one for vertical segments"
+        }
         if {[catch {routes::squares $points $width} result]} {
             error "route $name: $result"
         }

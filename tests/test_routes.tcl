@@ -12,6 +12,10 @@ proc route_case {name} {
 harness::near routes_known_squares {dict get [routes::lengths [route_case known]] l1p_1} 40.0 1e-9
 harness::near routes_known_spread  {dict get [routes::check [route_case known]] l1} 0.0 1e-9
 
+# a layer pair counts as one route
+harness::near  routes_pair_squares   {dict get [routes::lengths [route_case pair]] l1p_1} 40.0 1e-9
+harness::fails routes_layers         {routes::check [route_case layers]}
+
 # 1.5 % passes, 3 % fails in both orders
 harness::near  routes_close          {dict get [routes::check [route_case close]] l1} 0.015 1e-9
 harness::fails routes_unequal        {routes::check [route_case unequal]}
