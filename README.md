@@ -79,6 +79,12 @@ The whole-converter bench, convert, runs the converter from a supply ramp with t
 
 Every other row of the latch, clock, por and lvlshift benches was met at every crossing, and linearity's transition error stayed below 0.001 LSB without mismatch. One case is open. With slow passives at ff, 0 C and 3.465 V, channel 7's input-quad signal device reaches 0.324 V of forward V_CB with the input 1 LSB beyond the negative end of the range, against the project's 0.3 V (hbt_vcb). That combination found no operating point in the earlier run, so it gave no figure before; it is listed in doc/failures.rst, entry 44. The converter's gain error follows VBE over temperature, because the ladder current is VBE over an rppd, and is reported only.
 
+## Layout
+
+soar_core, the seven channel slices, is drawn in Magic by layout/soar_core.tcl (with layout/soar_l2.tcl, layout/soar_preamp.tcl and the route table layout/routes.tcl) from the kit's device generators and its npn13G2 cell, and `make layout` writes build/layout/soar_core.gds. One slice, soar_l2 under soar_preamp, is placed seven times at an 80 um pitch. The L1 outputs reach the slices as mirrored trees on TopMetal2 and TopMetal1, 140 squares to every slice, and each slice's two ladder taps enter straight below it. signoff/soar_core.toml checks the drawing: DRC in the kit's KLayout deck, LVS, extraction (capacitance only) and the slice delay spread, and tests/test_routes.tcl holds every L1 branch and tap route equal in squares within 2 %. doc/soar_core.png is made from the built GDS by `make layout-png` (scripts/layout_png.py).
+
+The converter's benches still simulate the schematic slices, because the extracted core misses the bandwidth row at ss_cold. In scratch runs of frontend without mismatch, with soar_core listed in signoff/soar.toml under its layout key, the extracted core gave 5.72 GHz of least bandwidth at tt and 4.69 GHz at ss_cold, against 5 GHz (doc/failures.rst, entry 46). The figures of the Results table are therefore all from the schematic.
+
 ## Blocks
 
 Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. cir/soar_core.spice holds the seven channel slices, each one soar_l2 and one soar_preamp, as the one cell to be drawn in layout. The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
