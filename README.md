@@ -83,7 +83,7 @@ Every other row of the latch, clock, por and lvlshift benches was met at every c
 
 soar_core, the seven channel slices, is drawn in Magic by layout/soar_core.tcl (with layout/soar_l2.tcl, layout/soar_preamp.tcl and the route table layout/routes.tcl) from the kit's device generators and its npn13G2 cell, and `make layout` writes build/layout/soar_core.gds. One slice, soar_l2 under soar_preamp, is placed seven times at an 80 um pitch. The L1 outputs reach the slices as mirrored trees on TopMetal2 and TopMetal1, 140 squares to every slice, and each slice's two ladder taps enter straight below it. signoff/soar_core.toml checks the drawing: DRC in the kit's KLayout deck, LVS, extraction (capacitance only) and the slice delay spread, and tests/test_routes.tcl holds every L1 branch and tap route equal in squares within 2 %. doc/soar_core.png is made from the built GDS by `make layout-png` (scripts/layout_png.py).
 
-The converter's benches still simulate the schematic slices, because the extracted core misses the bandwidth row at ss_cold. In scratch runs of frontend without mismatch, with soar_core listed in signoff/soar.toml under its layout key, the extracted core gave 5.72 GHz of least bandwidth at tt and 4.69 GHz at ss_cold, against 5 GHz (doc/failures.rst, entry 46). The figures of the Results table are therefore all from the schematic.
+The converter's benches still simulate the schematic slices, because the extracted core misses the bandwidth row at ss_cold. In scratch runs of frontend without mismatch, with soar_core listed in signoff/soar.toml under its layout key, the extracted core gave 5.72 GHz of least bandwidth at tt, 6.38 GHz at ff_hot and 4.69 GHz at ss_cold, against 5 GHz (doc/failures.rst, entry 46). The figures of the Results table are therefore all from the schematic.
 
 ## Blocks
 
