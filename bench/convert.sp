@@ -4,7 +4,6 @@ SOAR convert: whole converter from power-up through calibration to codes
 * ---------------------------------------------------------------------------
 
 .include cir/soar_adc.spice
-.include cir/soar_core.spice
 .include bench/soar_cal_cosim.inc
 
 .model soar_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/soar_cal_cosim.vvp"] delay=100p

@@ -4,7 +4,6 @@ SOAR mismatch: whole converter from power-up through calibration and the ramp
 * ---------------------------------------------------------------------------
 
 .include cir/soar_adc.spice
-.include cir/soar_core.spice
 .include bench/soar_cal_cosim.inc
 
 .model soar_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/soar_cal_cosim.vvp"] delay=100p

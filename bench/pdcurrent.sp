@@ -4,7 +4,6 @@ SOAR pdcurrent: whole converter held in power-down with both clocks running
 * ---------------------------------------------------------------------------
 
 .include cir/soar_adc.spice
-.include cir/soar_core.spice
 .include build/soar_cal_cells.spice
 
 * ---------------------------------------------------------------------------
