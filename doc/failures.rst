@@ -264,3 +264,8 @@ With these and entries 36, 42 and 43, the static benches have four recorded atte
 The first drawing of soar_core (seven slices of soar_l2 and soar_preamp, one L1 branch of 303 squares to each slice, l1p on Metal3 with l1n stacked above it on Metal4) is DRC clean and matches LVS. With its capacitance-only extraction in place of the schematic slices, frontend at tt without mismatch gave 3.85 GHz of least bandwidth against 9.98 GHz on the schematic and the specification's 5 GHz, and 71 ps of delay a channel against 32 ps (scratch copy of signoff/soar.toml with soar_core listed and its layout key). The gain at 5 GHz, relative to its DC value, fell from 0.91 to 0.78 at the L1 outputs and from 0.96 to 0.65 at the preamplifier's stage-1 collectors. The extraction puts 325 fF on l1p and 284 fF on l1n, where the schematic's wire load was 60 fF each, and 17 to 18 fF on each stage-1 collector, whose 850 ohm loads and feedback make them the most sensitive nodes. The slice delay spread of the drawn core stays small (0.38 ps at tt, 0.63 ps at ss_cold, against 1 ps). signoff/soar.toml keeps the schematic slices until a drawing meets the bandwidth.
 
 The second drawing (attempt 2) took three changes at once. soar_l2's devices moved next to its inputs, so l1p and l1n run about 7 um in the cell in place of 70. The stage-1 collectors of soar_preamp became short risers under their pins, with 0.2 fF between them in place of 2 fF. The L1 lines became mirrored trees on TopMetal2 and TopMetal1, side by side, 140 squares to every slice, in place of the stacked branches. The extraction then gives 94 fF on l1p and 94 fF on l1n and 9.5 to 10.3 fF on each stage-1 collector, and the core is DRC clean and matches LVS. frontend without mismatch gave 5.72 GHz of least bandwidth at tt and 6.38 GHz at ff_hot, but 4.69 GHz at ss_cold against 5 GHz, with about 63 ps of delay a channel at ss_cold against 32 ps on the schematic at tt (scratch copy of signoff/soar.toml as before). The rest of the stage-1 collector wiring, a riser of about 56 um from the quad below the vss rail to the top edge, is the next change: the quad, the stage-2 bases, the loads and the feedback ends all next to the top edge.
+
+47. Whole converter at ss_cold with soar_core in soar_adc
+---------------------------------------------------------
+
+cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircuit, with the same devices and connections. In soar_adc in their place, convert at tt and mismatch at both samples ran through, with every tt figure of convert unchanged (scratch copies of `signoff sim`, schematic). In the CI run of c0aca5b, convert at ss_cold stopped with a time step too small at 570.8 ns, at the stage-2 follower xpre_2.xqfp, where the run before had passed with the blocks listed one by one. Only the order of the devices in the flattened netlist differs, so the stop comes from the solver's path and not from the circuit, like the stop at 546.3 ns at the same kind of device with a looser tolerance (entry 43). soar_adc keeps its fourteen instances, and the static benches' bank, the core's own bench and the layout use soar_core. The cause of the stop is not traced yet.

@@ -87,7 +87,7 @@ The converter's benches still simulate the schematic slices, because the extract
 
 ## Blocks
 
-Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. cir/soar_core.spice holds the seven channel slices, each one soar_l2 and one soar_preamp, as the one cell to be drawn in layout. The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
+Each block is one subcircuit under cir/, and cir/soar_adc.spice connects them. cir/soar_core.spice holds the seven channel slices, each one soar_l2 and one soar_preamp, as the cell that is drawn. The static benches' bank uses it, while soar_adc still lists the fourteen slice blocks, because with soar_core in their place the whole converter stopped at ss_cold (doc/failures.rst, entry 47). The currents of soar_bias and soar_ladder below come from the startup bench at tt in that CI run, and the others from a convert transient at tt of an earlier landing, before the ladder mirror and the preamplifier's degeneration changed; neither change moves a supply current.
 
 | Cell | Function | mA at tt |
 |---|---|---|
@@ -136,4 +136,5 @@ The project needs the sign-off command `signoff`, which runs the benches at the 
 | scripts/ | Tcl measurements, command benches, synthesis and netlisting |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the scripts and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review and failure log |
+| layout/ | Magic scripts of the drawn core and its route table |
+| doc/ | design review, failure log and the picture of the core |
