@@ -268,4 +268,4 @@ The second drawing (attempt 2) took three changes at once. soar_l2's devices mov
 47. Whole converter at ss_cold with soar_core in soar_adc
 ---------------------------------------------------------
 
-cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircuit, with the same devices and connections. In soar_adc in their place, convert at tt and mismatch at both samples ran through, with every tt figure of convert unchanged (scratch copies of `signoff sim`, schematic). In the CI run of c0aca5b, convert at ss_cold stopped with a time step too small at 570.8 ns, at the stage-2 follower xpre_2.xqfp, where the run before had passed with the blocks listed one by one. Only the order of the devices in the flattened netlist differs, so the stop comes from the solver's path and not from the circuit, like the stop at 546.3 ns at the same kind of device with a looser tolerance (entry 43). soar_adc keeps its fourteen instances, and the static benches' bank, the core's own bench and the layout use soar_core. The cause of the stop is not traced yet.
+cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircuit, with the same devices and connections. In soar_adc in their place, convert at tt and mismatch at both samples ran through, with every tt figure of convert unchanged (scratch copies of `signoff sim`, schematic). In the CI run of c0aca5b, convert at ss_cold stopped with a time step too small at 570.8 ns, at the stage-2 follower xpre_2.xqfp, where the run before had passed with the blocks listed one by one. Only the order of the devices in the flattened netlist differs, which points at the solver's path rather than the circuit, as in the stop at 546.3 ns at the same kind of device with a looser tolerance (entry 43), but the cause is not traced yet. soar_adc keeps its fourteen instances, and the static benches' bank, the core's own bench and the layout use soar_core.
