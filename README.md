@@ -15,18 +15,18 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit 7300bdb (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml`). The CI run of c57da05, after the bank's trim sources moved back into bench/bank.inc, gave every one of its 728 values the same. No layout is drawn or extracted yet. HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit d590619 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml` and `signoff run signoff/soar_core.toml`). The static benches' bank now lists its fourteen slice blocks inside soar_core, which moved the mismatch draw of frontend and linearity, so their sample figures differ from those of the earlier runs. The drawn core is not yet in these figures (section Layout). HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | bandwidth | at least 5 GHz | 8.23 GHz (ss_cold) | frontend | met |
-| group_delay_spread | at most 5 ps, 30 samples | 3.12 ps (ss_cold) | frontend | met |
+| group_delay_spread | at most 5 ps, 30 samples | 2.87 ps (ss_cold) | frontend | met |
 | stability | at most 1.0 dB | 0.41 dB (tt) | stability | met |
 | headroom | at most 5 % | 3.00 % (ss_cold) | headroom | met |
-| transition_error | at most 0.2 LSB, 30 samples | 0.072 LSB (ss_cold) | linearity | met |
-| offset_before_trim | reported | 61.3 mV worst | linearity | reported |
-| converter_offset | reported | -0.41 to 0.46 LSB | linearity | reported |
-| converter_gain_error | reported | -6.1 to 7.3 % | linearity | reported |
+| transition_error | at most 0.2 LSB, 30 samples | 0.086 LSB (ss_cold) | linearity | met |
+| offset_before_trim | reported | 59.9 mV worst | linearity | reported |
+| converter_offset | reported | -0.42 to 0.48 LSB | linearity | reported |
+| converter_gain_error | reported | -6.0 to 7.9 % | linearity | reported |
 | conversion_typical | 0 code errors at tt | 0 | convert | met |
 | conversion | 0 code errors | 0 at every corner | convert | met |
 | wake_up | at most 150 ns | 125.19 ns (ss_cold) | convert | met |
@@ -48,7 +48,7 @@ The project's own rows are held at every corner unless a sample count is given.
 | latch_resolve | at most 250 ps | 157 ps (ss_cold) | latch |
 | c2c_high, c2c_low | at least 1.08 V, at most 0.12 V | 1.200 V, 21 uV | latch |
 | bias_settle | at most 28 ns | 22.4 ns (ss_cold) | startup |
-| trim_range | at least 45 mV, 30 samples | 45.7 mV (ff_hot) | linearity |
+| trim_range | at least 45 mV, 30 samples | 45.9 mV (ff_hot) | linearity |
 | clock_swing | at least 250 mV | 296 mV (ff_hot) | clock |
 | clkok_running, clkok_drop | clk_ok high when running, low within 10 ns | 1, 3.24 ns (ss_cold) | clock |
 | por_vcc_low, por_vcc_high | release from 2.7 to 3.05 V | 2.80 to 2.95 V | por |
@@ -120,7 +120,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI runs of this landing took 35.7 minutes (7300bdb) and 37.3 minutes (c57da05) on 8 cores, with 243.5 and 251.6 CPU-minutes against the 130 of the plan (SOAR architecture, section 8), so CI does not yet fit two cores in 120 minutes. The five whole-converter runs took 10 to 14 minutes each in that run and start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of d590619 took 37.6 minutes on 8 cores with 241.0 CPU-minutes, against the 130 of the plan (SOAR architecture, section 8). A CI run of the earlier landing 39d70a0 pinned to two cores took 110.9 minutes with 221.1 CPU-minutes, so CI fits two cores within 120 minutes with little room, while the plan's CPU budget is not met (doc/failures.rst, entries 36, 42, 43 and 45). The five whole-converter runs start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
