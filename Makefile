@@ -87,7 +87,7 @@ layout: build/layout/soar_core.gds
 
 layout-png: doc/soar_core.png
 
-build/layout/soar_core.gds: layout/soar_core.tcl layout/routes.tcl $(CELLS)/soar_l2.tcl $(CELLS)/soar_preamp.tcl
+build/layout/soar_core.gds: layout/soar_core.tcl layout/routes.tcl layout/kit.py $(CELLS)/soar_l2.tcl $(CELLS)/soar_preamp.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && SOAR_CELLS=$(abspath $(CELLS)) \

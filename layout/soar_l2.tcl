@@ -103,7 +103,7 @@ proc l2::devices {} {
     set npn [file join $out soar_l2_npn.gds]
     if {![file exists $npn]} {
         file mkdir $out
-        exec klayout -b -r [file join $l2::here soar_l2_kit.py] \
+        exec klayout -b -r [file join $l2::here kit.py] \
             -rd step=npn -rd out=$npn
     }
     if {[lsearch -exact [cellname list allcells] npn13G2_nx2] < 0} {
@@ -298,7 +298,7 @@ proc l2::write {} {
     set gds [file join $out soar_l2.gds]
     load soar_l2
     gds write $gds
-    exec klayout -b -r [file join $l2::here soar_l2_kit.py] \
+    exec klayout -b -r [file join $l2::here kit.py] \
         -rd step=extblock -rd gds=$gds
     set cwd [pwd]
     cd $out

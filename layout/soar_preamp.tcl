@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval preamp {
+    variable here    [file dirname [file normalize [info script]]]
     variable kit     $::env(PDK_ROOT)/ihp-sg13g2
     variable library $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
     variable width   80.0
@@ -221,7 +222,9 @@ proc preamp::sink {name fingers x y} {
 proc preamp::rppd {name w l x y {orientation 90}} {
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
     place $cell $name $x $y $orientation
-    return [expr {$l / 2.0 + 0.24}]
+    set half [expr {$l / 2.0 + 0.24}]
+    set centre [expr {$orientation == 90 ? $x : $y}]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -315,12 +318,8 @@ proc preamp::draw {} {
 
     # degeneration between the emitter lines
     set y $track(degeneration)
-    set end [rppd XRa 1 4.23 24.55 $y]
-    set ra_left [expr {24.55 - $end}]
-    set ra_right [expr {24.55 + $end}]
-    set end [rppd XRb 1 4.23 32.5 $y]
-    set rb_left [expr {32.5 - $end}]
-    set rb_right [expr {32.5 + $end}]
+    lassign [rppd XRa 1 4.23 24.55 $y] ra_left ra_right
+    lassign [rppd XRb 1 4.23 32.5 $y] rb_left rb_right
     track $y [list [list $emitter(XQa2) $y] [list $ra_left $y]]
     track $y [list [list $ra_right $y] [list $emitter(XQa1) $y]]
     track $y [list [list $rb_right $y] [list $emitter(XQb2) $y]]
@@ -382,9 +381,9 @@ proc preamp::draw {} {
     set ry $resistor_y
     foreach {name w l x} {XRc 4 2.65 9.5 XR1p 1 3.27 17.5 XR1n 1 3.27 27.5 \
             XR2n 1 2.31 34.285 XR2p 1 2.31 42.285 XR2c 4 2.31 49.0} {
-        set end [rppd $name $w $l $x $ry 0]
-        set low($name) [list $x [expr {$ry - $end}]]
-        set high($name) [list $x [expr {$ry + $end}]]
+        lassign [rppd $name $w $l $x $ry 0] bottom top
+        set low($name) [list $x $bottom]
+        set high($name) [list $x $top]
     }
     foreach {name net} {XR1p c1p XR1n c1n} {
         track $track(load) [list $low($name) [list $riser($net) $track(load)]]
@@ -400,9 +399,7 @@ proc preamp::draw {} {
     # ------------------------------------------------------------------------
     # Cascode base
     # ------------------------------------------------------------------------
-    set end [rppd XRvb 0.5 19.5 54.0 $vb_y]
-    set rvb_vcc [expr {54.0 - $end}]
-    set rvb_vb [expr {54.0 + $end}]
+    lassign [rppd XRvb 0.5 19.5 54.0 $vb_y] rvb_vcc rvb_vb
     wire metal2 0.3 [list $rvb_vcc $vcc_y $rvb_vcc $vb_y]
     via $rvb_vcc $vcc_y metal2 metal3 0.3 0.5
     wire metal2 0.3 [list $up(vb) $track(vb) $up(vb) $vb_y $rvb_vb $vb_y]
@@ -421,12 +418,8 @@ proc preamp::draw {} {
     # ------------------------------------------------------------------------
     # The feedback resistors sit as far right as the edge strap allows, to
     # shorten their stage 1 ends.
-    set end [rppd XRfp 0.5 70 41.0 $fbp_y]
-    set rfp_c1n [expr {41.0 - $end}]
-    set rfp_op [expr {41.0 + $end}]
-    set end [rppd XRfn 0.5 70 41.0 $fbn_y]
-    set rfn_c1p [expr {41.0 - $end}]
-    set rfn_on [expr {41.0 + $end}]
+    lassign [rppd XRfp 0.5 70 41.0 $fbp_y] rfp_c1n rfp_op
+    lassign [rppd XRfn 0.5 70 41.0 $fbn_y] rfn_c1p rfn_on
 
     track $track(fb_low) [list [list $rfp_c1n $fbp_y] [list $riser(c1n) $track(fb_low)]]
     via $riser(c1n) $track(fb_low) metal3 metal4
@@ -454,25 +447,10 @@ proc preamp::draw {} {
 # Output
 # ---------------------------------------------------------------------------
 
-# Magic writes rppd without EXTBlock (111/0). Each rppd cell gets its poly
-# heads and body (5/0 and 128/0) grown by 0.18 um on that layer, as the kit's
-# own cell has.
+# Magic writes rppd without EXTBlock (111/0), which layout/kit.py adds.
 proc preamp::add_extblock {gds} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set code {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly, body, block = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd") and cell.shapes(block).is_empty():
-        region = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
-        grown = region.merged().sized(180)
-        cell.shapes(block).insert(grown)
-layout.write(sys.argv[1])
-}
-    exec $python -c $code $gds
+    exec klayout -b -r [file join $preamp::here kit.py] \
+        -rd step=extblock -rd gds=$gds
 }
 
 proc preamp::hierarchy {cell} {

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
-# soar_l2_kit.py    kit npn cells and EXTBlock for soar_l2
+# kit.py    kit npn cells and EXTBlock for the drawn cells
 # ---------------------------------------------------------------------------
-# klayout -b -r layout/soar_l2_kit.py -rd step=npn -rd out=build/layout/soar_l2_npn.gds
-# klayout -b -r layout/soar_l2_kit.py -rd step=extblock -rd gds=build/layout/soar_l2.gds
+# klayout -b -r layout/kit.py -rd step=npn -rd out=build/layout/soar_l2_npn.gds
+# klayout -b -r layout/kit.py -rd step=extblock -rd gds=build/layout/soar_l2.gds
 
 import os
 import sys
