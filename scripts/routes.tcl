@@ -107,5 +107,8 @@ proc routes::check {table} {
         }
         dict set result $group $spread
     }
+    if {[dict size $result] == 0} {
+        error "the table holds no L1 branch or tap route"
+    }
     return $result
 }

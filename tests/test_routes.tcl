@@ -27,6 +27,7 @@ harness::fails routes_odd            {routes::check [route_case odd]}
 harness::fails routes_word           {routes::check [route_case word]}
 harness::fails routes_diagonal       {routes::check [route_case diagonal]}
 harness::fails routes_width          {routes::squares {0 0 0 10} 0}
+harness::fails routes_empty          {routes::check {}}
 
 # the core's own routes, every slice present
 set core [routes::table [file join $harness::root layout routes.tcl]]
