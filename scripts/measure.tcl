@@ -172,9 +172,7 @@ proc measure::channels {figures} {
             set at $k
         }
     }
-    set sorted [lsort -real $delays]
-    return [dict create bw_ghz $least bw_channel $at \
-        gd_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
+    return [dict create bw_ghz $least bw_channel $at gd_spread_ps [measure::spread $delays]]
 }
 
 # largest less smallest of a list of numbers
