@@ -269,3 +269,8 @@ The second drawing (attempt 2) took three changes at once. soar_l2's devices mov
 ---------------------------------------------------------
 
 cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircuit, with the same devices and connections. In soar_adc in their place, convert at tt and mismatch at both samples ran through, with every tt figure of convert unchanged (scratch copies of `signoff sim`, schematic). In the CI run of c0aca5b, convert at ss_cold stopped with a time step too small at 570.8 ns, at the stage-2 follower xpre_2.xqfp, where the run before had passed with the blocks listed one by one. Only the order of the devices in the flattened netlist differs, which points at the solver's path rather than the circuit, as in the stop at 546.3 ns at the same kind of device with a looser tolerance (entry 43), but the cause is not traced yet. soar_adc keeps its fourteen instances, and the static benches' bank, the core's own bench and the layout use soar_core.
+
+48. First layout checks of the slice cells
+------------------------------------------
+
+Three faults were met while soar_l2, soar_preamp and the core's routes were first drawn, each found by the check named and mended before the parts were committed. In soar_l2 the MOS guard rings were drawn with full Metal1, which joined calb to vcc and nbias to vss, and LVS failed. The rings now carry no metal over the rails. Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors, and layout/kit.py now adds the layer over every rppd body and head after the GDS is written. TopVia1 drawn to the full width of its landing gave 84 TV1.d errors in the kit's DRC deck on the core's L1 via stacks, and it is now drawn 0.4 um inside the pad.
