@@ -273,4 +273,4 @@ cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircui
 48. First layout checks of the slice cells
 ------------------------------------------
 
-Three faults were met while soar_l2, soar_preamp and the core's routes were first drawn, each found by the check named and mended before the parts were committed. In soar_l2 the MOS guard rings were drawn with full Metal1, which joined calb to vcc and nbias to vss, and LVS failed. The rings now carry no metal over the rails. Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors, and layout/kit.py now adds the layer over every rppd body and head after the GDS is written. TopVia1 drawn to the full width of its landing gave 84 TV1.d errors in the kit's DRC deck on the core's L1 via stacks, and it is now drawn 0.4 um inside the pad.
+Three faults were met while soar_l2, soar_preamp and the core's routes were first drawn, each found by the check named and mended before the parts were committed. In soar_l2 the MOS guard rings were drawn with full metal, which joined calb to vcc and nbias to vss, and LVS failed. The generator now draws them without it (full_metal 0), and each ring leaves out the side where its gate connection leaves the device. Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors, and layout/kit.py now adds the layer over every rppd body and head after the GDS is written. The via under TopVia1 drawn as wide as its wire left too little TopMetal1 around the cut and gave 84 TV1.d errors in the kit's DRC deck on the core's L1 via stacks, and it is now drawn 0.4 um inside the wire.
