@@ -15,7 +15,7 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit d590619 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml` and `signoff run signoff/soar_core.toml`). The static benches' bank now lists its fourteen slice blocks inside soar_core, which moved the mismatch draw of frontend and linearity, so their sample figures differ from those of the earlier runs. The drawn core is not yet in these figures (section Layout). HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit fc35f71 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml` and `signoff run signoff/soar_core.toml`). The static benches' bank now lists its fourteen slice blocks inside soar_core, which moved the mismatch draw of frontend and linearity, so their sample figures differ from those of the earlier runs. The drawn core is not yet in these figures (section Layout). HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of d590619 took 37.6 minutes on 8 cores with 241.0 CPU-minutes, against the 130 of the plan (SOAR architecture, section 8). A CI run of the earlier landing 39d70a0 pinned to two cores took 110.9 minutes with 221.1 CPU-minutes, so CI fits two cores within 120 minutes with little room, while the plan's CPU budget is not met (doc/failures.rst, entries 36, 42, 43 and 45). The five whole-converter runs start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of fc35f71 took 41.2 minutes on 8 cores with 253.7 CPU-minutes (d590619 before it: 37.6 minutes, 241.0 CPU-minutes, with the same figures), against the 130 of the plan (SOAR architecture, section 8). A CI run of the earlier landing 39d70a0 pinned to two cores took 110.9 minutes with 221.1 CPU-minutes, so CI fits two cores within 120 minutes with little room, while the plan's CPU budget is not met (doc/failures.rst, entries 36, 42, 43 and 45). The five whole-converter runs start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
