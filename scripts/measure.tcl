@@ -475,3 +475,85 @@ proc measure::transitions {inputs words} {
     }
     return $levels
 }
+
+# ---------------------------------------------------------------------------
+# Sine fit
+# ---------------------------------------------------------------------------
+
+# ENOB of codes sampled from a coherent sine of a known number of cycles in
+# the record: a least-squares fit of offset, cosine and sine at that
+# frequency, then SINAD from the fitted amplitude against the residual.
+proc measure::sine_enob {codes cycles} {
+    set n [llength $codes]
+    if {$n < 64} {
+        error "sine_enob: $n samples, at least 64 needed"
+    }
+    if {![string is integer -strict $cycles] || $cycles <= 0 || 2 * $cycles >= $n} {
+        error "sine_enob: $cycles cycles do not fit $n samples"
+    }
+    set pi [expr {acos(-1.0)}]
+    # normal equations of {1, cos, sin}
+    foreach name {s11 s12 s13 s22 s23 s33 b1 b2 b3} { set $name 0.0 }
+    set i 0
+    foreach code $codes {
+        measure::number $code sine_enob
+        set phase [expr {2.0 * $pi * $cycles * $i / $n}]
+        set c [expr {cos($phase)}]
+        set s [expr {sin($phase)}]
+        set s11 [expr {$s11 + 1.0}]
+        set s12 [expr {$s12 + $c}]
+        set s13 [expr {$s13 + $s}]
+        set s22 [expr {$s22 + $c * $c}]
+        set s23 [expr {$s23 + $c * $s}]
+        set s33 [expr {$s33 + $s * $s}]
+        set b1 [expr {$b1 + $code}]
+        set b2 [expr {$b2 + $code * $c}]
+        set b3 [expr {$b3 + $code * $s}]
+        incr i
+    }
+    set matrix [list [list $s11 $s12 $s13] [list $s12 $s22 $s23] [list $s13 $s23 $s33]]
+    lassign [measure::solve3 $matrix [list $b1 $b2 $b3]] offset a b
+
+    set residual 0.0
+    set i 0
+    foreach code $codes {
+        set phase [expr {2.0 * $pi * $cycles * $i / $n}]
+        set fit [expr {$offset + $a * cos($phase) + $b * sin($phase)}]
+        set residual [expr {$residual + ($code - $fit) ** 2}]
+        incr i
+    }
+    set noise [expr {sqrt($residual / $n)}]
+    set signal [expr {hypot($a, $b) / sqrt(2.0)}]
+    if {$signal <= 0.0} {
+        error "sine_enob: no sine in the codes"
+    }
+    if {$noise <= 0.0} {
+        error "sine_enob: the codes fit the sine exactly"
+    }
+    set sinad [expr {20.0 * log10($signal / $noise)}]
+    return [expr {($sinad - 1.76) / 6.02}]
+}
+
+# 3 by 3 linear system by Cramer's rule
+proc measure::solve3 {matrix rhs} {
+    set det [measure::det3 $matrix]
+    if {abs($det) < 1e-12} {
+        error "solve3: singular system"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $rhs $row]
+        }
+        lappend result [expr {[measure::det3 $replaced] / $det}]
+    }
+    return $result
+}
+
+proc measure::det3 {m} {
+    lassign [lindex $m 0] a b c
+    lassign [lindex $m 1] d e f
+    lassign [lindex $m 2] g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
