@@ -101,3 +101,18 @@ doc/soar_core.png: build/layout/soar_core.gds scripts/layout_png.py
 
 clean:
 	rm -rf build runs
+
+# ---------------------------------------------------------------------------
+# Datasheet, outside CI
+# ---------------------------------------------------------------------------
+# RUN is a sign-off run folder that holds spec/values.csv and the benches'
+# run folders. The model's spectrum needs the model bench in that run.
+RUN = build/signoff/soar
+
+.PHONY: datasheet datasheet-plots
+
+datasheet:
+	tclsh scripts/datasheet.tcl $(RUN) doc/datasheet_tables.rst
+
+datasheet-plots:
+	tclsh scripts/plots.tcl $(RUN) doc

@@ -164,9 +164,9 @@ The architecture was reviewed twice before design work, from the specification a
      - major
      - A model bench built from separate analyses would take 60 to 90 s a run against 30 s.
      - One sweep for all seven thresholds, few AC points, one latch for regeneration.
-     - not built yet, comes with the model
+     - model bench (scripts/model.tcl), its time a run in the README; the 30 s budget is not met (doc/failures.rst, entry 49)
    * - DR31
      - major
      - Once the core is drawn, a patch to soar_l2 or soar_preamp no longer reaches the simulated netlist.
      - Circuit faults go into blocks that stay schematic.
-     - not built yet, comes with the faults
+     - faults lvlshift_weak_driver (lvlshift_delay) and ladder_long_segment (model_enob) in signoff/soar.toml
