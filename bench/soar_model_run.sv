@@ -107,10 +107,17 @@ module soar_model_run;
     if (valid !== 1'b1) $fatal(1, "soar_model_run: valid did not rise within %.0f ns", VALID_WAIT / 1000.0);
   end
 
+  real regen_mv;
+
   initial begin
-    // The SAR compares statically and without noise, as the transistor search does.
+    // The SAR and the static search compare without noise and with the
+    // regeneration window closed, as the transistor search does at DC. The
+    // window would hold the last decision on either side of a threshold and
+    // move a SAR bit or the flip by up to regen_mv.
     #2;
     model.noise_on = 1'b0;
+    regen_mv       = model.regen_mv;
+    model.regen_mv = 0.0;
 
     // power-up and calibration
     #(RELEASE_PS - 2.0);
@@ -121,13 +128,8 @@ module soar_model_run;
       $display("code_%0d = %0d", k + 1, model.trim[5*k +: 5]);
     $display("wake_ns = %.3f", ($realtime - release_time) / 1000.0);
 
-    // Static search with the codes held. The regeneration window is closed
-    // too, because it would hold the last decision on either side of the
-    // threshold and move the flip by up to regen_mv.
+    // static search with the codes held
     begin
-      real regen_mv;
-      regen_mv = model.regen_mv;
-      model.regen_mv = 0.0;
       for (int k = 0; k < 7; k++) begin
         low_mv  = -SEARCH_MV;
         high_mv = SEARCH_MV;
@@ -143,8 +145,8 @@ module soar_model_run;
         end
         $display("transition_mv_%0d = %.4f", k + 1, (low_mv + high_mv) / 2.0);
       end
-      model.regen_mv = regen_mv;
     end
+    model.regen_mv = regen_mv;
 
     // coherent sine
     model.noise_on = sine_noise != 0;

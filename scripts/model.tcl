@@ -17,7 +17,7 @@ namespace eval model {
     variable ac_level 0.5
     variable delay_at 1e9
     # half the differential input of the regeneration runs, in V
-    variable regen_halves {0.8e-3 0.4e-3 0.2e-3 0.1e-3}
+    variable regen_halves {2.4e-3 0.8e-3 0.27e-3 0.09e-3}
     # sine runs: rate in GS/s, coherent cycles in 1024 samples
     variable samples   1024
     variable amplitude 190
@@ -338,6 +338,8 @@ proc model::regen_deck {includes} {
 # The least differential input of the ladder that the latch resolves within
 # the half period, in mV. Below it the latch keeps its former decision.
 # times holds the time to resolve each level in s, or "" where it never did.
+# The fixture has no trim, so under mismatch its own offset can exceed
+# every level. The largest level is then taken, an overestimate, and said.
 proc model::regen_limit {halves times period} {
     if {[llength $halves] != [llength $times] || [llength $halves] < 2} {
         error "model: [llength $times] regeneration times for [llength $halves] levels"
@@ -350,7 +352,8 @@ proc model::regen_limit {halves times period} {
         }
     }
     if {$limit eq ""} {
-        error "model: the latch resolves none of its regeneration levels"
+        set limit [expr {2000.0 * [tcl::mathfunc::max {*}$halves]}]
+        puts "regeneration: no level resolved against the fixture's own offset, $limit mV taken"
     }
     return $limit
 }

@@ -73,7 +73,7 @@ harness::fails dac_garbled       {model::dac {12 x 8 14.0 24 62.0}}
 harness::near  regen_least       {model::regen_limit {0.8e-3 0.4e-3 0.2e-3} {30e-12 {} 45e-12} 0.5e-9} 0.4 1e-9
 harness::near  regen_reversed    {model::regen_limit {0.2e-3 0.4e-3 0.8e-3} {45e-12 {} 30e-12} 0.5e-9} 0.4 1e-9
 harness::near  regen_too_late    {model::regen_limit {0.8e-3 0.4e-3} {30e-12 300e-12} 0.5e-9} 1.6 1e-9
-harness::fails regen_none        {model::regen_limit {0.8e-3 0.4e-3} {{} {}} 0.5e-9}
+harness::near  regen_none        {model::regen_limit {0.4e-3 0.8e-3} {{} {}} 0.5e-9} 1.6 1e-9
 harness::fails regen_garbled     {model::regen_limit {0.8e-3 0.4e-3} {x 30e-12} 0.5e-9}
 
 harness::near  agree_worst       {model::agreement {-150 -100 -50 0 50 100 150} {-150 -103 -50 0 50 100 151}} 0.06 1e-9
