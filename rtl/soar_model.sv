@@ -219,7 +219,9 @@ module soar_model #(
   assign pd_logic = pd_joined ? pd : 1'b0;
 
   // clk_ok rises once the clock has toggled for 5 ns and falls 5 ns after the
-  // last toggle, like the AC-coupled amplitude detector.
+  // last toggle, like the AC-coupled amplitude detector. Delays here round to
+  // whole ps while a bench of finer precision may place edges between them,
+  // so the drop is taken within 1 ps to avoid waking at the same time forever.
   logic    clk_ok    = 1'b0;
   realtime last_edge = -1.0e12;
   realtime run_start;
@@ -234,7 +236,7 @@ module soar_model #(
     forever begin
       if (clk_ok) #(last_edge + CLK_HOLD_PS - $realtime);
       else        #(run_start + CLK_HOLD_PS - $realtime);
-      if ($realtime - last_edge >= CLK_HOLD_PS) break;
+      if ($realtime - last_edge > CLK_HOLD_PS - 1.0) break;
       clk_ok = 1'b1;
     end
   end
