@@ -274,3 +274,12 @@ cir/soar_core.spice holds the fourteen slice blocks of soar_adc in one subcircui
 ------------------------------------------
 
 Three faults were met while soar_l2, soar_preamp and the core's routes were first drawn, each found by the check named and mended before the parts were committed. In soar_l2 the MOS guard rings were drawn with full metal, which joined calb to vcc and nbias to vss, and LVS failed. The generator now draws them without it (full_metal 0), and each ring leaves out the side where its gate connection leaves the device. Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors, and layout/kit.py now adds the layer over every rppd body and head after the GDS is written. The via under TopVia1 drawn as wide as its wire left too little TopMetal1 around the cut and gave 84 TV1.d errors in the kit's DRC deck on the core's L1 via stacks, and it is now drawn 0.4 um inside the wire.
+
+49. Model bench cost and its latch fixture
+------------------------------------------
+
+The model bench (scripts/model.tcl) takes its parameters from the bank in one ngspice run: the SAR by five lone operating points in cal mode, the tap pairs at the last of them, then four DC sweeps of the pins (codes held, codes held with the half step on, codes 8 and 24 for the DAC's slope), seven AC analyses with each channel at its trimmed threshold, and one noise analysis of channel 4. That is 17 lone operating points, and the run took 64 s at tt without mismatch (`signoff sim --samples 0`, schematic), against the 30 s a run of SOAR architecture, section 8. About 24 s went to the SAR, 5 s to each sweep and 3 s to each AC.
+
+Attempt 1 to cut the lone points, not adopted: one DC sweep of a step source carried every state, with each trim bit, cal, cald and the input as B-source functions of the step (cal mode at codes 0 to 31, then the four searches, with ramps of eight points between them). At tt without mismatch the cal-mode part alone took 89 s, because nearly every change of code fell back to gmin stepping, and the whole sweep 193 s. With a Newton limit of 300 a point (itl2) it took longer. This agrees with the trim-code sweep of entry 45. The budget of the model bench stays unmet with this one recorded attempt.
+
+The regeneration limit comes from the latch bench's own fixture (preamplifier, latch and clock, without trim) as the least input of 4.8, 1.6, 0.53 and 0.18 mV that the master resolves to the new sign within the half period after seven cycles of the other sign. Without mismatch at tt, 0.8 mV of a first ladder resolved and 0.4 mV did not, so the latch keeps its former decision below about half a millivolt. Under mismatch the fixture's own offset exceeded every level of the first ladder (0.2 to 1.6 mV) in 6 of 10 samples at ss_cold and ff_hot, and the bench stopped. The ladder now reaches 4.8 mV, and where no level resolves the largest is taken, which overstates the window. With a wide window the model's SAR held its former decisions and found codes one step away from the bank's, giving up to 0.15 LSB of disagreement, so the model's SAR and static search now run with the window closed, as the transistor search runs at DC, and the window acts in the sine runs only. The noise estimate from .noise (output noise of channel 4 from 0.1 to 100 GHz over its gain) is 1.6 to 2.2 mV rms at the pins in those runs, against the 0.7 mV of SOAR architecture, section 5.
