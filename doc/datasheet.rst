@@ -256,7 +256,7 @@ A row's figure is its worst over the corners it is held at, and over the mismatc
 
 rtl/soar_model.sv is a real-number model of the macro for the chip's own simulations. It takes vin as a real differential voltage, the sampling clock, clk_cal and pd, and it drives the thermometer outputs and valid. It contains soar_cal itself. Each channel has a threshold (its ladder level plus its offset, less the level of its trim DAC for the code), a one-pole response and a pure delay that together give its bandwidth and group delay at 1 GHz, a decision at the sampling edge with Gaussian noise, and a regeneration limit. In cal mode a channel compares its offset with its trim level, as the transistors do.
 
-The parameters are read from a file that the model bench (scripts/model.tcl) writes at each corner and sample, from simulations of the transistor blocks in the same run: the thresholds of every channel at trim codes 0, 15, 16 and 31 and with the half step, the AC response of each channel, and the regeneration of one latch. The noise is the rms from .noise at the latch input, which is an estimate. The bench then runs the model in Icarus with soar_cal's own search and prints three figures, listed below.
+The parameters are read from a file that the model bench (scripts/model.tcl) writes at each corner and sample, from simulations of the transistor blocks in the same run: the codes that the bank's own SAR finds in cal mode, the tap pairs that it compares there, the thresholds of every channel with those codes held, with the half step on and at codes 8 and 24, the AC response of each channel at its trimmed threshold, and the regeneration of one latch on the latch bench's fixture. The model's DAC is two lines, codes 0 to 15 and 16 to 31, through the trimmed threshold and the two others, so the model meets the transistors at the trimmed code. The noise is the output noise of channel 4 from .noise, referred to the pins, which is an estimate. The bench then runs the model in Icarus with soar_cal's own search and prints three figures, listed below.
 
 .. list-table:: Model figures
    :header-rows: 1
