@@ -283,3 +283,8 @@ The model bench (scripts/model.tcl) takes its parameters from the bank in one ng
 Attempt 1 to cut the lone points, not adopted: one DC sweep of a step source carried every state, with each trim bit, cal, cald and the input as B-source functions of the step (cal mode at codes 0 to 31, then the four searches, with ramps of eight points between them). At tt without mismatch the cal-mode part alone took 89 s, because nearly every change of code fell back to gmin stepping, and the whole sweep 193 s. With a Newton limit of 300 a point (itl2) it took longer. This agrees with the trim-code sweep of entry 45. The budget of the model bench stays unmet with this one recorded attempt.
 
 The regeneration limit comes from the latch bench's own fixture (preamplifier, latch and clock, without trim) as the least input of 4.8, 1.6, 0.53 and 0.18 mV that the master resolves to the new sign within the half period after seven cycles of the other sign. Without mismatch at tt, 0.8 mV of a first ladder resolved and 0.4 mV did not, so the latch keeps its former decision below about half a millivolt. Under mismatch the fixture's own offset exceeded every level of the first ladder (0.2 to 1.6 mV) in 6 of 10 samples at ss_cold and ff_hot, and the bench stopped. The ladder now reaches 4.8 mV, and where no level resolves the largest is taken, which overstates the window. With a wide window the model's SAR held its former decisions and found codes one step away from the bank's, giving up to 0.15 LSB of disagreement, so the model's SAR and static search now run with the window closed, as the transistor search runs at DC, and the window acts in the sine runs only. The noise estimate from .noise (output noise of channel 4 from 0.1 to 100 GHz over its gain) is 1.6 to 2.2 mV rms at the pins in those runs, against the 0.7 mV of SOAR architecture, section 5.
+
+50. Model bench sample 8
+------------------------
+
+In the CI run of b441b00 the model bench stopped in sample 8 at tt and at ss_cold. Channel 2's AC, taken with the pins at its trimmed threshold, gave 4.8 ps of group delay at 1 GHz and 19.5 GHz of bandwidth, less delay than a single pole of that bandwidth, so the model refused its parameters. The other 28 runs gave 2.66 to 3.01 bit of ENOB and at most 0.078 LSB of disagreement. The cause is not traced yet: the trimmed threshold that sets the AC's input level is the one measured in the same run, so the channel may sit off balance there, as untrimmed channels did in DR20 of the SOAR design review. The rows stay pending until it is mended.
