@@ -36,16 +36,16 @@ The macro has the ports listed below.
      - Function
    * - vinp, vinn
      - input
-     - common mode VCC - 0.1 V
+     - common mode at vcm
      - Analog input, 400 mV differential full scale, 100 ohm termination on the macro
    * - vcm
      - output
-     - VCC - 0.1 V
+     - about 0.1 V below VCC plus the drop of the L1 base currents in 500 ohm
      - Centre tap of the termination, for a DC-coupled driver
    * - clkp, clkn
      - input
-     - CML, 400 mV differential
-     - 2 GHz sampling clock, 100 ohm termination on the macro
+     - CML, DC-coupled, at least 400 mV peak-to-peak differential at the pins, each line centred near VCC - 0.2 V
+     - 2 GHz sampling clock, 100 ohm termination on the macro. The termination has no bias of its own.
    * - dp[6:0], dn[6:0]
      - output
      - CML, at least 250 mV a line into 150 fF, unterminated
@@ -66,6 +66,8 @@ The macro has the ports listed below.
      - supply
      - 3.3 V, 1.2 V, 0 V
      - Analog supply, logic supply, common ground
+
+A DC-coupled driver must take its common mode from vcm, or be off or at high impedance while pd is high. A driver that holds its own common mode in power-down draws current from vcc through the termination.
 
 The thermometer lines are meant for an on-chip receiver with a high input impedance placed beside the macro. Each line drives at most 150 fF of wire and receiver input without termination, with its common mode within 0.4 V of VCC. A 100 ohm termination is not supported, because it would need about 2.5 mA a pair for the same swing.
 
@@ -105,7 +107,7 @@ The macro is specified over the conditions in the table below. The sign-off corn
      - us
    * - Input common mode
      -
-     - VCC - 0.1
+     - vcm
      -
      - V
    * - Input full scale, differential
@@ -123,13 +125,20 @@ The macro is specified over the conditions in the table below. The sign-off corn
      - 2
      -
      - GHz
+   * - Sampling clock at the pins, peak-to-peak differential
+     - 400
+     -
+     -
+     - mV
    * - Calibration clock clk_cal
      -
      - 250
      -
      - MHz
 
-VDD must be up by the time VCC reaches 3.135 V. clk_cal must run from power-up, because the power-up count described in section 4 runs from it. The 2 GHz sampling clock must run before pd is released, since the search waits for clk_ok from the clock's amplitude detector.
+VDD must be up by the time VCC reaches 3.135 V. clk_cal must run from power-up, because the power-up count described in section 4 runs from it. The 2 GHz sampling clock must run before pd is released, since the search waits for clk_ok from the clock's amplitude detector. The clock must be DC-coupled, because its driver sets the common mode of the clock followers. A smaller clock can leave clk_ok low at 85 C, so that the calibration never starts.
+
+The benches drive the input from a fixed common mode of VCC - 0.1 V through 50 ohm, not from vcm, so no figure of section 7 is taken at vcm's own level.
 
 4. Wake-up sequence
 -------------------
@@ -245,7 +254,7 @@ Active power and power-down current as signed off are the active_power and power
 
 Every figure in this section comes from the schematic, that is kit transistor netlists with estimated wire loads, unless the View column says otherwise. HBT self-heating is off in every schematic block. Rows with the view model come from the real-number model of section 8, whose decision noise is an estimate from .noise at the latch input. Rows with the view RTL come from the calibration logic's own testbenches in Icarus, and rows with the view routed netlist from the logic's flow of section 9.
 
-In the whole-converter bench (convert), the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is run by the logic's own Icarus test. The active power of that bench does not contain the power of the co-simulated logic. The power-down current is taken with both clocks running and the whole of soar_cal as kit standard cells in transistors.
+In the whole-converter bench (convert), the logic's power-up count is shortened to 16 cycles, because 262 us is beyond a transient of the whole circuit, and the full count is run by the logic's own Icarus test. The active power of that bench does not contain the power of the co-simulated logic. The power-down current is taken with both clocks running and the whole of soar_cal as kit standard cells in transistors. It holds only for an input drive as section 2 gives it, from vcm or off while pd is high. The bench's own driver is referenced to vcc, so the current that it draws through the termination does not pass the measured supply and is not in the figure.
 
 A row's figure is its worst over the corners it is held at, and over the mismatch samples where the row has them. Stretch rows are reported and gate nothing. A row that is not met is pending with the reason given in its Status column.
 
@@ -328,6 +337,6 @@ Every row that is not met stands in section 7 with its reason. Besides those row
    * - Item
      - State
    * - extracted core
-     - The converter's benches simulate the schematic slices. With the extracted core the front end gave 5.72 GHz of least bandwidth at tt but 4.69 GHz at ss_cold, against 5 GHz, in scratch runs without mismatch.
+     - The converter's benches simulate the schematic slices, so the bandwidth row, which the specification asks for on extracted transistors, is pending. With the extracted core the front end gave 5.72 GHz of least bandwidth at tt but 4.69 GHz at ss_cold, against 5 GHz, in scratch runs without mismatch. The extracted core also misses the row at ss, 85 C and 3.135 V, by more than at ss_cold, in a run outside sign-off.
    * - core_gd_nominal_ps
      - The row of the drawn core is judged on its schematic item, because signoff judges a row on layout only when every cell of its bench is drawn, and the cells around the core stay schematic by design. The bench itself simulates the extracted soar_core.

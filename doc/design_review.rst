@@ -170,3 +170,8 @@ The architecture was reviewed twice before design work, from the specification a
      - Once the core is drawn, a patch to soar_l2 or soar_preamp no longer reaches the simulated netlist.
      - Circuit faults go into blocks that stay schematic.
      - faults lvlshift_weak_driver (lvlshift_delay) and ladder_long_segment (model_enob) in signoff/soar.toml
+   * - DS1
+     - major
+     - The datasheet left clock coupling and level, power-down input drive and vcm's level unstated, and the README gave bandwidth and model rows as met.
+     - Ports, conditions and pending rows state them.
+     - datasheet sections 2, 3, 7, 11

@@ -19,7 +19,7 @@ The table lists each row of the specification with its worst figure over the thr
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| bandwidth | at least 5 GHz | 8.23 GHz (ss_cold) | frontend | met |
+| bandwidth | at least 5 GHz, extracted | 8.23 GHz (ss_cold, schematic) | frontend | pending (extracted_core): 4.69 GHz at ss_cold on the extracted core |
 | group_delay_spread | at most 5 ps, 30 samples | 2.87 ps (ss_cold) | frontend | met |
 | stability | at most 1.0 dB | 0.41 dB (tt) | stability | met |
 | headroom | at most 5 % | 3.00 % (ss_cold) | headroom | met |
@@ -33,16 +33,16 @@ The table lists each row of the specification with its worst figure over the thr
 | active_power | at most 200 mW at tt | 173.1 mW | convert | met |
 | power_down_current | at most 20 uA at ff_hot | 4.12 uA | pdcurrent | met |
 | bias_startup | at most 150 ns | 7.3 ns (ss_cold) | startup | met |
-| model_enob | at least 2.6 bit, 10 samples | 2.68 bit (ff_hot, sample 7) | model | met, see below |
+| model_enob | at least 2.6 bit, 10 samples | 2.68 bit (ff_hot, sample 7) | model | pending: sample 8 stops at tt and ss_cold |
 | model_enob_3gs | reported, at least 2.5 bit | 2.68 bit (ff_hot, sample 7) | model | reported |
-| model_agreement | at most 0.1 LSB, 10 samples | 0.057 LSB (ff_hot) | model | met, see below |
+| model_agreement | at most 0.1 LSB, 10 samples | 0.057 LSB (ff_hot) | model | pending: sample 8 stops at tt and ss_cold |
 | logic_reset | no unknown output | 0 | logic | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_setup_slack | no negative slack | 0.795 ns (slow corner) | flow | met |
 | logic_hold_slack | no negative slack | 0.052 ns (fast corner) | flow | met |
 | logic_route_violations | no violation | 0 | flow | met |
 
-The model, logic and flow rows were added after that CI run, and their figures come from `signoff sim` runs of this landing's benches: the model bench at ff_hot with its ten mismatch samples (the model, with parameters from the schematic bank in the same run), the logic bench in Icarus, and the flow bench on the routed soar_cal. The model bench at ss_cold was run on an earlier state of the bench, in which the regeneration fixture stopped 6 of 10 samples (doc/failures.rst, entry 49); its four good samples gave 2.66 to 3.01 bit. The model's thresholds pass through each channel's trimmed threshold on the transistors, so model_agreement measures how far the model's own SAR lands from the bank's, one trim step (0.064 LSB) for each code that differs. The lowest ENOB comes from samples whose L1 offset (about 23 mV, common to all channels and reported only as converter offset) shifts the 190 mV sine toward one end of the range.
+The model, logic and flow rows were added after that CI run, and their figures come from `signoff sim` runs of this landing's benches: the model bench at ff_hot with its ten mismatch samples (the model, with parameters from the schematic bank in the same run), the logic bench in Icarus, and the flow bench on the routed soar_cal. The model bench at ss_cold was run on an earlier state of the bench, in which the regeneration fixture stopped 6 of 10 samples (doc/failures.rst, entry 49); its four good samples gave 2.66 to 3.01 bit. In the unfinished CI run of b441b00, sample 8 gave no model figure at tt and at ss_cold (doc/failures.rst, entry 50), so both rows are pending. The model's thresholds pass through each channel's trimmed threshold on the transistors, so model_agreement measures how far the model's own SAR lands from the bank's, one trim step (0.064 LSB) for each code that differs. The lowest ENOB comes from samples whose L1 offset (about 23 mV, common to all channels and reported only as converter offset) shifts the 190 mV sine toward one end of the range.
 
 The project's own rows are held at every corner unless a sample count is given.
 
