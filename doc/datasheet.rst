@@ -339,4 +339,4 @@ Every row that is not met stands in section 7 with its reason. Besides those row
    * - extracted core
      - The converter's benches simulate the schematic slices, so the bandwidth row, which the specification asks for on extracted transistors, is pending. With the extracted core the front end gave 5.72 GHz of least bandwidth at tt but 4.69 GHz at ss_cold, against 5 GHz, in scratch runs without mismatch. The extracted core also misses the row at ss, 85 C and 3.135 V, by more than at ss_cold, in a run outside sign-off.
    * - core_gd_nominal_ps
-     - The row of the drawn core is judged on its schematic item, because signoff judges a row on layout only when every cell of its bench is drawn, and the cells around the core stay schematic by design. The bench itself simulates the extracted soar_core.
+     - The row of the drawn core is judged on its schematic item, because the core's sign-off configuration still lists the schematic cells around the core in its library. The bench itself simulates the extracted soar_core.
