@@ -15,7 +15,7 @@ The input passes a 100 ohm termination and one shared pair of npn13G2 emitter fo
 
 ## Results
 
-The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit fc35f71 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml` and `signoff run signoff/soar_core.toml`). The static benches' bank now lists its fourteen slice blocks inside soar_core, which moved the mismatch draw of frontend and linearity, so their sample figures differ from those of the earlier runs. The drawn core is not yet in these figures (section Layout). HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
+The table lists each row of the specification with its worst figure over the three corners (tt 3.3 V 27 C, ss_cold 3.135 V 0 C, ff_hot 3.465 V 85 C). Every figure of a transistor row comes from the schematic, that is kit transistor netlists with estimated wire loads, in the CI run of commit 6b83539 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/soar.toml` and `signoff run signoff/soar_core.toml`). Every row that fc35f71's CI run also held gave the same figure there, to the printed precision. The drawn core is not yet in these figures (section Layout). HBT self-heating is off in every block (doc/failures.rst, entry 13). A row marked pending is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -33,16 +33,16 @@ The table lists each row of the specification with its worst figure over the thr
 | active_power | at most 200 mW at tt | 173.1 mW | convert | met |
 | power_down_current | at most 20 uA at ff_hot | 4.12 uA | pdcurrent | met |
 | bias_startup | at most 150 ns | 7.3 ns (ss_cold) | startup | met |
-| model_enob | at least 2.6 bit, 10 samples | 2.68 bit (ff_hot, sample 7) | model | pending: sample 8 stops at tt and ss_cold |
-| model_enob_3gs | reported, at least 2.5 bit | 2.68 bit (ff_hot, sample 7) | model | reported |
-| model_agreement | at most 0.1 LSB, 10 samples | 0.057 LSB (ff_hot) | model | pending: sample 8 stops at tt and ss_cold |
+| model_enob | at least 2.6 bit, 10 samples | 2.66 bit (ss_cold, sample 7), 28 of 30 runs | model | pending: sample 8 stops at tt and ss_cold |
+| model_enob_3gs | reported, at least 2.5 bit | 2.66 bit (ss_cold, sample 7), 28 of 30 runs | model | reported |
+| model_agreement | at most 0.1 LSB, 10 samples | 0.078 LSB (ss_cold, sample 9), 28 of 30 runs | model | pending: sample 8 stops at tt and ss_cold |
 | logic_reset | no unknown output | 0 | logic | met |
 | logic_bench | 0 failures | 0 | logic | met |
 | logic_setup_slack | no negative slack | 0.795 ns (slow corner) | flow | met |
 | logic_hold_slack | no negative slack | 0.052 ns (fast corner) | flow | met |
 | logic_route_violations | no violation | 0 | flow | met |
 
-The model, logic and flow rows were added after that CI run, and their figures come from `signoff sim` runs of this landing's benches: the model bench at ff_hot with its ten mismatch samples (the model, with parameters from the schematic bank in the same run), the logic bench in Icarus, and the flow bench on the routed soar_cal. The model bench at ss_cold was run on an earlier state of the bench, in which the regeneration fixture stopped 6 of 10 samples (doc/failures.rst, entry 49); its four good samples gave 2.66 to 3.01 bit. In the unfinished CI run of b441b00, sample 8 gave no model figure at tt and at ss_cold (doc/failures.rst, entry 50), so both rows are pending. The model's thresholds pass through each channel's trimmed threshold on the transistors, so model_agreement measures how far the model's own SAR lands from the bank's, one trim step (0.064 LSB) for each code that differs. The lowest ENOB comes from samples whose L1 offset (about 23 mV, common to all channels and reported only as converter offset) shifts the 190 mV sine toward one end of the range.
+The model rows come from the model, with parameters from the schematic bank in the same run, the logic rows from Icarus and the flow rows from the routed soar_cal. signoff gives the model rows no figure, because sample 8 gave none at tt and at ss_cold (doc/failures.rst, entry 50), so their figures are the worst of the other 28 runs, read from the bench's logs of that run, and both rows are pending. The model's thresholds pass through each channel's trimmed threshold on the transistors, so model_agreement measures how far the model's own SAR lands from the bank's, one trim step (0.064 LSB) for each code that differs. The lowest ENOB comes from samples whose L1 offset (about 23 mV, common to all channels and reported only as converter offset) shifts the 190 mV sine toward one end of the range.
 
 The project's own rows are held at every corner unless a sample count is given.
 
@@ -126,7 +126,7 @@ make convert     # builds the logic, then runs the whole converter at typical
 make test        # the project's own tests of its scripts and of the calibration logic
 ```
 
-`make typical` runs every block bench once at the typical corner. `make datasheet` and `make datasheet-plots` write the tables and plots of doc/datasheet.rst from a sign-off run folder (RUN, by default build/signoff/soar). The datasheet in this landing does not yet hold them, because no full sign-off run of this landing had finished when it was committed. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of fc35f71 took 41.2 minutes on 8 cores with 253.7 CPU-minutes (d590619 before it: 37.6 minutes, 241.0 CPU-minutes, with the same figures), against the 130 of the plan (SOAR architecture, section 8). A CI run of the earlier landing 39d70a0 pinned to two cores took 110.9 minutes with 221.1 CPU-minutes, so CI fits two cores within 120 minutes with little room, while the plan's CPU budget is not met (doc/failures.rst, entries 36, 42, 43 and 45). This landing adds the model bench (30 runs of about 64 s at tt, 10 to 14 CPU-minutes a corner on one core each, against 30 s a run, entry 49), its fault ladder_long_segment (30 more runs), the flow (about 1.7 CPU-minutes) and the fault lvlshift_weak_driver (3 short runs). The five whole-converter runs start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
+`make typical` runs every block bench once at the typical corner. `make datasheet` and `make datasheet-plots` write the tables and plots of doc/datasheet.rst from a sign-off run folder (RUN, by default build/signoff/soar). The datasheet in this landing does not yet hold them. `bash .ci/run` installs what is missing, builds, runs the tests and the whole sign-off, and prints the pending list and its own CPU total. The CI run of fc35f71 took 41.2 minutes on 8 cores with 253.7 CPU-minutes (d590619 before it: 37.6 minutes, 241.0 CPU-minutes, with the same figures), against the 130 of the plan (SOAR architecture, section 8). A CI run of the earlier landing 39d70a0 pinned to two cores took 110.9 minutes with 221.1 CPU-minutes, so that landing fit two cores within 120 minutes with little room, while the plan's CPU budget is not met (doc/failures.rst, entries 36, 42, 43 and 45). The model bench (30 runs of about 64 s at tt, against 30 s a run, entry 49), its fault ladder_long_segment (30 more runs), the flow (about 1.7 CPU-minutes) and the fault lvlshift_weak_driver (3 short runs) came after it, and the CI run of 6b83539 took 77.2 minutes on 8 cores with 365.5 CPU-minutes, over what two cores run in 120 minutes. The five whole-converter runs start last, after the 90 mismatch runs each of the frontend and linearity benches, and their time-out is 30 minutes.
 
 ## Tools
 
